@@ -1,0 +1,243 @@
+comp_delay: hyst_comp threshold-to-LX delay on 0.04 and 0.015 mV/ns input ramps
+
+* DEVICE UNDER TEST
+Xbias ib_amp ib_comp vdd 0 bias
+Xcomp sp sn ib_comp sw sw_lv vdd vddlv 0 hyst_comp
+Xpower sw buck_en lx vout vdd 0 power_stage
+
+* SUPPLIES
+* Both supplies ramp up over 1 us at the start of each run, as in the hysteresis
+* testbench, because the operating point does not always converge.
+Vdd vdd 0 pwl 0 0 1u {vdd}
+Vddlv vddlv 0 pwl 0 0 1u {vdd_lv}
+
+* SENSE INPUTS
+* The sense resistors are driven as Thevenin sources, which is the same node as a
+* replica current into 170 ohm to ground. Vin is the differential input.
+Vcm cm 0 10m
+Vin in 0 pwl 0 -12m 6u -12m 30u 12m 54u -12m 56u -12m
+Bp sp_src 0 v = v(cm) + v(in) / 2
+Bn sn_src 0 v = v(cm) - v(in) / 2
+Xrsp sp_src sp 0 rppd w=4u l=2.2u b=0
+Xrsn sn_src sn 0 rppd w=4u l=2.2u b=0
+Xcw_sp sp 0 cparasitic c=100f
+Xcw_sn sn 0 cparasitic c=100f
+
+* LOADS
+* Bias diode of lin_amp, and the standard-cell input on SW_LV
+Xamp_diode ib_amp ib_amp vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Csw_lv sw_lv 0 5f
+Xcw_sw sw 0 cparasitic c=50f
+
+* BUCK OUTPUT
+* The output is held at 1.6 V by a stiff source standing in for the linear stage,
+* so the inductor current follows the switch state alone.
+Ven en_src 0 pwl 0 0 1 0
+Ren en_src buck_en 100
+Xcw_lx lx 0 cparasitic c=1p
+L1 lx lx_l 10u
+Rl lx_l vout 0.25
+Vout vout 0 1.6
+Rpa vout 0 50
+Cpa vout 0 100p
+
+.control
+set num_threads=1
+save v(sp) v(sn) v(sw) v(lx) v(vdd) i(L1)
+let supply = @Vdd[pwl]
+let vhigh = supply[3]
+let half = vhigh / 2
+set half = "$&half"
+set fail_ns = 1000
+
+* COARSE THRESHOLDS
+* A 1 mV/us triangle with BUCK_EN low finds both thresholds to about 0.05 mV,
+* with the step limit of the hysteresis testbench.
+set vup = 1
+set vdn = -1
+tran 20n 56u 0 5n
+let vdiff = v(sp) - v(sn)
+meas tran sw_start find v(sw) at=6u
+meas tran sw_peak find v(sw) at=30u
+meas tran sw_end find v(sw) at=55u
+if sw_start < $half and sw_peak > $half and sw_end < $half
+  meas tran vup find vdiff when v(sw)=$half rise=1 td=6u
+  meas tran vdn find vdiff when v(sw)=$half fall=1 td=30u
+  set vup = "$&vup"
+  set vdn = "$&vdn"
+end
+
+* SCHEDULE
+* The input first crosses each coarse threshold +-0.3 mV at 0.1 mV/us for the
+* static thresholds, and moves at 2 mV/us elsewhere. BUCK_EN then rises with the
+* comparator high, so the pMOS switch builds up inductor current. Each delay
+* slope approaches a threshold at 0.1 mV/ns and crosses it at its own slope from
+* 3 mV before to 3 mV after, the lower threshold first, which keeps the LX-low
+* time short and the inductor current positive at the rising LX edge, as in the
+* loop.
+let vtop = $vup + 3m
+let vbot = $vdn - 3m
+let t = vector(23)
+let v = vector(23)
+let t[0] = 0
+let v[0] = vbot
+let t[1] = 6u
+let v[1] = vbot
+let v[2] = $vup - 0.3m
+let t[2] = t[1] + (v[2] - v[1]) / 2e3
+let v[3] = $vup + 0.3m
+let t[3] = t[2] + 6u
+let v[4] = vtop
+let t[4] = t[3] + 1.35u
+let v[5] = vtop
+let t[5] = t[4] + 0.5u
+let v[6] = $vdn + 0.3m
+let t[6] = t[5] + (v[5] - v[6]) / 2e3
+let v[7] = $vdn - 0.3m
+let t[7] = t[6] + 6u
+let v[8] = vbot
+let t[8] = t[7] + 1.35u
+let v[9] = vbot
+let t[9] = t[8] + 0.5u
+let v[10] = vtop
+let t[10] = t[9] + (vtop - vbot) / 2e3
+let v[11] = vtop
+let t[11] = t[10] + 1u
+let v[12] = vtop
+let t[12] = t[11] + 700n
+let index = 13
+let rate = 4e4
+while index < 23
+  let v[index] = $vdn + 3m
+  let t[index] = t[index - 1] + (v[index - 1] - v[index]) / 1e5
+  let v[index + 1] = $vdn - 3m
+  let t[index + 1] = t[index] + 6m / rate
+  let v[index + 2] = $vup - 3m
+  let t[index + 2] = t[index + 1] + (v[index + 2] - v[index + 1]) / 1e5
+  let v[index + 3] = $vup + 3m
+  let t[index + 3] = t[index + 2] + 6m / rate
+  let v[index + 4] = vtop
+  let t[index + 4] = t[index + 3] + 300n
+  let index = index + 5
+  let rate = 1.5e4
+end
+let wave = vector(46)
+let index = 0
+while index < 23
+  let wave[2 * index] = t[index]
+  let wave[2 * index + 1] = v[index]
+  let index = index + 1
+end
+alter @Vin[pwl] = wave
+let enable = vector(6)
+let enable[0] = 0
+let enable[1] = 0
+let enable[2] = t[11]
+let enable[3] = 0
+let enable[4] = t[11] + 2n
+let enable[5] = vhigh
+alter @Ven[pwl] = enable
+let t_up_start = t[1]
+let t_dn_start = t[5]
+let t_fine_end = t[9]
+let t_fall1 = t[12]
+let t_turn1 = t[14] + 300n
+let t_rise1 = t[14]
+let t_end1 = t[17]
+let t_fall2 = t[17]
+let t_turn2 = t[19] + 300n
+let t_rise2 = t[19]
+let t_stop = t[22]
+set t_up_start = "$&t_up_start"
+set t_dn_start = "$&t_dn_start"
+set t_fine_end = "$&t_fine_end"
+set t_fall1 = "$&t_fall1"
+set t_turn1 = "$&t_turn1"
+set t_rise1 = "$&t_rise1"
+set t_end1 = "$&t_end1"
+set t_fall2 = "$&t_fall2"
+set t_turn2 = "$&t_turn2"
+set t_rise2 = "$&t_rise2"
+set t_stop = "$&t_stop"
+
+tran 0.2n $t_stop 0 1n
+let vdiff = v(sp) - v(sn)
+let il_ma = i(L1) * 1e3
+
+* STATIC THRESHOLDS
+set vup = 1
+set vdn = -1
+meas tran sw_start find v(sw) at=$t_up_start
+meas tran sw_peak find v(sw) at=$t_dn_start
+meas tran sw_end find v(sw) at=$t_fine_end
+if sw_start < $half and sw_peak > $half and sw_end < $half
+  meas tran vup find vdiff when v(sw)=$half rise=1 td=$t_up_start
+  meas tran vdn find vdiff when v(sw)=$half fall=1 td=$t_dn_start
+  set vup = "$&vup"
+  set vdn = "$&vdn"
+end
+
+* DELAYS
+* An edge counts from its threshold crossing to 300 ns after the input turns
+* back, and only if LX was on the other side at the crossing. An edge not found
+* there keeps the failing value.
+let d_fast_fall = $fail_ns
+let d_fast_rise = $fail_ns
+let d_slow_fall = $fail_ns
+let d_slow_rise = $fail_ns
+let il_rise_ma = -1000
+
+meas tran tx when vdiff=$vdn fall=1 td=$t_fall1
+meas tran lx_at find v(lx) at=$&tx
+meas tran lxmin min v(lx) from=$&tx to=$t_turn1
+if lx_at > $half and lxmin < $half
+  meas tran ty when v(lx)=$half fall=1 td=$&tx
+  let d_fast_fall = (ty - tx) * 1e9
+end
+meas tran tx when vdiff=$vup rise=1 td=$t_rise1
+meas tran lx_at find v(lx) at=$&tx
+meas tran lxmax max v(lx) from=$&tx to=$t_end1
+if lx_at < $half and lxmax > $half
+  meas tran ty when v(lx)=$half rise=1 td=$&tx
+  let d_fast_rise = (ty - tx) * 1e9
+  meas tran il_fast find il_ma at=$&ty
+  let il_rise_ma = il_fast
+end
+meas tran tx when vdiff=$vdn fall=1 td=$t_fall2
+meas tran lx_at find v(lx) at=$&tx
+meas tran lxmin min v(lx) from=$&tx to=$t_turn2
+if lx_at > $half and lxmin < $half
+  meas tran ty when v(lx)=$half fall=1 td=$&tx
+  let d_slow_fall = (ty - tx) * 1e9
+end
+meas tran tx when vdiff=$vup rise=1 td=$t_rise2
+meas tran lx_at find v(lx) at=$&tx
+meas tran lxmax max v(lx) from=$&tx to=$t_stop
+if lx_at < $half and lxmax > $half
+  meas tran ty when v(lx)=$half rise=1 td=$&tx
+  let d_slow_rise = (ty - tx) * 1e9
+  meas tran il_slow find il_ma at=$&ty
+  if il_slow < il_rise_ma
+    let il_rise_ma = il_slow
+  end
+end
+
+let delay_fast_ns = d_fast_rise
+if d_fast_fall > d_fast_rise
+  let delay_fast_ns = d_fast_fall
+end
+let delay_slow_ns = d_slow_rise
+if d_slow_fall > d_slow_rise
+  let delay_slow_ns = d_slow_fall
+end
+let static_window_mv = ($vup - $vdn) * 1e3
+echo "static_window_mv = $&static_window_mv"
+echo "delay_fast_rise_ns = $&d_fast_rise"
+echo "delay_fast_fall_ns = $&d_fast_fall"
+echo "delay_slow_rise_ns = $&d_slow_rise"
+echo "delay_slow_fall_ns = $&d_slow_fall"
+echo "delay_fast_ns = $&delay_fast_ns"
+echo "delay_slow_ns = $&delay_slow_ns"
+echo "il_at_rise_min_ma = $&il_rise_ma"
+.endc
+.end

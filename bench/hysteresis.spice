@@ -1,0 +1,70 @@
+hysteresis: hyst_comp window and centre on a slow differential triangle
+
+* DEVICE UNDER TEST
+Xbias ib_amp ib_comp vdd 0 bias
+Xcomp sp sn ib_comp sw sw_lv vdd vddlv 0 hyst_comp
+Xpower sw buck_en lx vout vdd 0 power_stage
+
+* SUPPLIES
+* Both supplies ramp up over 1 us. The operating point of the whole chain with
+* BUCK_EN low does not always converge at the corners, and the bias starts
+* from the ramp in about 1 us.
+Vdd vdd 0 pwl 0 0 1u {vdd}
+Vddlv vddlv 0 pwl 0 0 1u {vdd_lv}
+
+* SENSE INPUTS
+* Thevenin sources behind the 170 ohm sense resistors. The triangle runs at
+* 1 mV/us, where the comparator's delay moves each threshold by about 0.05 mV.
+Vcm cm 0 10m
+Vin in 0 pwl 0 -12m 6u -12m 30u 12m 54u -12m 56u -12m
+Bp sp_src 0 v = v(cm) + v(in) / 2
+Bn sn_src 0 v = v(cm) - v(in) / 2
+Xrsp sp_src sp 0 rppd w=4u l=2.2u b=0
+Xrsn sn_src sn 0 rppd w=4u l=2.2u b=0
+Xcw_sp sp 0 cparasitic c=100f
+Xcw_sn sn 0 cparasitic c=100f
+
+* LOADS
+* Bias diode of lin_amp, the power stage with BUCK_EN low, and the standard-cell
+* input on SW_LV
+Xamp_diode ib_amp ib_amp vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xcw_sw sw 0 cparasitic c=50f
+Ven en_src 0 0
+Ren en_src buck_en 100
+Vout vout 0 1.6
+Csw_lv sw_lv 0 5f
+
+.control
+set num_threads=1
+save v(sp) v(sn) v(sw) v(vdd)
+* The 5 ns step limit and the tight absolute tolerances are needed: the trip is
+* decided by nanoamps on small nodes, and with the defaults the solver could not
+* recover at the snap of the hysteresis feedback in some samples.
+option abstol=1e-13 vntol=1e-7
+tran 20n 56u 0 5n
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+let vdiff = v(sp) - v(sn)
+
+* THRESHOLDS
+* Each trip is looked for on its own half of the triangle, and only counts if SW
+* starts that half on the other side.
+let window_mv = 0
+let comp_offset_mv = 1000
+let sw_start = 0
+let sw_peak = 0
+let sw_end = 0
+let vup = 0
+let vdn = 0
+meas tran sw_start find v(sw) at=6u > /dev/null
+meas tran sw_peak find v(sw) at=30u > /dev/null
+meas tran sw_end find v(sw) at=55u > /dev/null
+if sw_start < half and sw_peak > half and sw_end < half
+  meas tran vup find vdiff when v(sw)=$&half rise=1 td=6u > /dev/null
+  meas tran vdn find vdiff when v(sw)=$&half fall=1 td=30u > /dev/null
+  let window_mv = (vup - vdn) * 1e3
+  let comp_offset_mv = (vup + vdn) / 2 * 1e3
+end
+echo "window_mv = $&window_mv"
+echo "comp_offset_mv = $&comp_offset_mv"
+.endc
+.end

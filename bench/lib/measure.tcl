@@ -1,0 +1,345 @@
+package require Tcl 8.6
+
+namespace eval measure {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# OPTIONS
+
+proc measure::parse_options {arguments defaults} {
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: $arguments"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            error "unknown option $name, expected one of [dict keys $defaults]"
+        }
+        dict set defaults $name $value
+    }
+    return $defaults
+}
+
+# READING
+
+# Columns of a wrdata table, by name
+proc measure::read_data {path names {min_rows 3}} {
+    variable number_pattern
+    if {![file readable $path]} {
+        error "cannot read data file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "$path is empty"
+    }
+
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $header]
+    set wanted [lsort -unique [linsert $names 0 time]]
+    set index {}
+    foreach name $wanted {
+        set position [lsearch -exact $header $name]
+        if {$position < 0} {
+            error "$path has no column $name (header: $header)"
+        }
+        dict set index $name $position
+    }
+
+    set columns [dict map {name position} $index {list}]
+    set row_count 0
+    foreach line [lrange $lines 1 end] {
+        incr row_count
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "$path row $row_count has [llength $fields] fields, the header has $width"
+        }
+        foreach field $fields {
+            if {![regexp $number_pattern $field]} {
+                error "$path row $row_count has a non-numeric field '$field'"
+            }
+        }
+        dict for {name position} $index {
+            dict lappend columns $name [scan [lindex $fields $position] %g]
+        }
+    }
+    if {$row_count < $min_rows} {
+        error "$path has $row_count rows, at least $min_rows are needed"
+    }
+
+    set previous {}
+    set row 0
+    foreach time [dict get $columns time] {
+        incr row
+        if {$previous ne "" && $time <= $previous} {
+            error "$path time does not increase at row $row ($previous then $time)"
+        }
+        set previous $time
+    }
+    return $columns
+}
+
+# INTERPOLATION
+
+proc measure::check_window {times t1 t2} {
+    if {!($t1 < $t2)} {
+        error "window \[$t1, $t2\] is empty"
+    }
+    if {$t1 < [lindex $times 0] || $t2 > [lindex $times end]} {
+        error "window \[$t1, $t2\] is outside the data \[[lindex $times 0], [lindex $times end]\]"
+    }
+}
+
+# Last sample at or before time
+proc measure::find_index {times time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc measure::value_at {times values time} {
+    set k [find_index $times $time]
+    if {$k >= [llength $times] - 1} {
+        return [lindex $values end]
+    }
+    set ta [lindex $times $k]
+    set tb [lindex $times $k+1]
+    set va [lindex $values $k]
+    set vb [lindex $values $k+1]
+    return [expr {$va + ($vb - $va) * ($time - $ta) / ($tb - $ta)}]
+}
+
+# Linear interpolation at increasing query times
+proc measure::sample {times values queries} {
+    set last [expr {[llength $times] - 1}]
+    set k [find_index $times [lindex $queries 0]]
+    set result {}
+    foreach time $queries {
+        while {$k < $last - 1 && [lindex $times $k+1] <= $time} {
+            incr k
+        }
+        set ta [lindex $times $k]
+        set tb [lindex $times $k+1]
+        set va [lindex $values $k]
+        set vb [lindex $values $k+1]
+        lappend result [expr {$va + ($vb - $va) * ($time - $ta) / ($tb - $ta)}]
+    }
+    return $result
+}
+
+# INTEGRALS ON THE RAW POINTS
+
+# Trapezoidal, window edges interpolated
+proc measure::integrate {times values t1 t2} {
+    check_window $times $t1 $t2
+    set first [expr {[find_index $times $t1] + 1}]
+    set last [find_index $times $t2]
+
+    set previous_time $t1
+    set previous_value [value_at $times $values $t1]
+    set sum 0.0
+    for {set k $first} {$k <= $last} {incr k} {
+        set time [lindex $times $k]
+        set value [lindex $values $k]
+        set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set value [value_at $times $values $t2]
+    return [expr {$sum + 0.5 * ($value + $previous_value) * ($t2 - $previous_time)}]
+}
+
+proc measure::time_mean {times values t1 t2} {
+    return [expr {[integrate $times $values $t1 $t2] / ($t2 - $t1)}]
+}
+
+proc measure::product {a b} {
+    return [lmap x $a y $b {expr {$x * $y}}]
+}
+
+# EFFICIENCY AND SHARES
+
+# Load energy over supply energy less stored energy
+proc measure::efficiency {times vout iload psupply il t1 t2 inductance capacitance} {
+    set load_energy [integrate $times [product $vout $iload] $t1 $t2]
+    set supply_energy [integrate $times $psupply $t1 $t2]
+
+    set il1 [value_at $times $il $t1]
+    set il2 [value_at $times $il $t2]
+    set v1 [value_at $times $vout $t1]
+    set v2 [value_at $times $vout $t2]
+    set stored [expr {0.5 * $inductance * ($il2 * $il2 - $il1 * $il1)
+                      + 0.5 * $capacitance * ($v2 * $v2 - $v1 * $v1)}]
+
+    set drawn [expr {$supply_energy - $stored}]
+    if {$drawn <= 0.0} {
+        error "supply energy less stored energy is $drawn J, not positive"
+    }
+    return [expr {$load_energy / $drawn}]
+}
+
+# Inductor share of load current and power
+proc measure::shares {times vout il iload t1 t2} {
+    set load_current [time_mean $times $iload $t1 $t2]
+    set load_power [time_mean $times [product $vout $iload] $t1 $t2]
+    if {$load_current == 0.0 || $load_power == 0.0} {
+        error "mean load current or power is zero"
+    }
+    set current_share [expr {[time_mean $times $il $t1 $t2] / $load_current}]
+    set power_share [expr {[time_mean $times [product $vout $il] $t1 $t2] / $load_power}]
+    return [list $current_share $power_share]
+}
+
+# TRACKING ERROR
+
+proc measure::residual_rms {output reference gain} {
+    set count [llength $output]
+    set sum 0.0
+    set square_sum 0.0
+    foreach out $output ref $reference {
+        set difference [expr {$out - $gain * $ref}]
+        set sum [expr {$sum + $difference}]
+        set square_sum [expr {$square_sum + $difference * $difference}]
+    }
+    set mean [expr {$sum / $count}]
+    return [expr {sqrt(max(0.0, $square_sum / $count - $mean * $mean))}]
+}
+
+# Best-delay rms of vout(t) - gain * vref(t - d)
+proc measure::tracking_error {times vout vref t1 t2 {gain 2.0} {max_delay 300e-9} {step 0.5e-9}} {
+    check_window $times [expr {$t1 - $max_delay}] $t2
+    set count [expr {max(2, int(round(($t2 - $t1) / $step)))}]
+    set step [expr {($t2 - $t1) / $count}]
+    set shifts [expr {int(ceil($max_delay / $step))}]
+
+    set grid {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend grid [expr {$t1 + ($k + 0.5) * $step}]
+    }
+    set output [sample $times $vout $grid]
+
+    # Coarse search on whole grid steps
+    # The reference grid reaches back by the longest delay, so a delay of j
+    # steps is an index shift of j and needs no interpolation.
+    set reference_grid {}
+    for {set k [expr {-$shifts}]} {$k < $count} {incr k} {
+        lappend reference_grid [expr {max([lindex $times 0], $t1 + ($k + 0.5) * $step)}]
+    }
+    set reference [sample $times $vref $reference_grid]
+    set best_shift 0
+    set best_rms Inf
+    for {set j 0} {$j <= $shifts} {incr j} {
+        if {$j * $step > $max_delay} {
+            break
+        }
+        set start [expr {$shifts - $j}]
+        set rms [residual_rms $output [lrange $reference $start [expr {$start + $count - 1}]] $gain]
+        if {$rms < $best_rms} {
+            set best_rms $rms
+            set best_shift $j
+        }
+    }
+
+    # Golden-section refinement
+    set low [expr {max(0.0, ($best_shift - 1) * $step)}]
+    set high [expr {min($max_delay, ($best_shift + 1) * $step)}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {$high - $ratio * ($high - $low)}]
+    set b [expr {$low + $ratio * ($high - $low)}]
+    set rms_a [shifted_rms $times $vref $grid $output $gain $a]
+    set rms_b [shifted_rms $times $vref $grid $output $gain $b]
+    for {set iteration 0} {$iteration < 60 && $high - $low > 1e-12} {incr iteration} {
+        if {$rms_a < $rms_b} {
+            set high $b
+            set b $a
+            set rms_b $rms_a
+            set a [expr {$high - $ratio * ($high - $low)}]
+            set rms_a [shifted_rms $times $vref $grid $output $gain $a]
+        } else {
+            set low $a
+            set a $b
+            set rms_a $rms_b
+            set b [expr {$low + $ratio * ($high - $low)}]
+            set rms_b [shifted_rms $times $vref $grid $output $gain $b]
+        }
+    }
+    set delay [expr {0.5 * ($low + $high)}]
+    set rms [shifted_rms $times $vref $grid $output $gain $delay]
+    if {$best_rms < $rms} {
+        return [list $best_rms [expr {$best_shift * $step}]]
+    }
+    return [list $rms $delay]
+}
+
+proc measure::shifted_rms {times vref grid output gain delay} {
+    set queries [lmap time $grid {expr {$time - $delay}}]
+    return [residual_rms $output [sample $times $vref $queries] $gain]
+}
+
+# EDGES AND RIPPLE
+
+# Rising crossings, interpolated
+proc measure::rising_edges {times values threshold {t1 -Inf} {t2 Inf}} {
+    set edges {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne "" && $previous_value < $threshold && $value >= $threshold} {
+            set edge [expr {$previous_time + ($threshold - $previous_value)
+                            * ($time - $previous_time) / ($value - $previous_value)}]
+            if {$edge >= $t1 && $edge <= $t2} {
+                lappend edges $edge
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $edges
+}
+
+# Zero below three edges
+proc measure::edge_frequency {edges} {
+    set count [llength $edges]
+    if {$count < 3} {
+        return 0.0
+    }
+    return [expr {($count - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# Mean swing over whole cycles
+proc measure::ripple {times values edges} {
+    if {[llength $edges] < 2} {
+        error "ripple needs two edges for one whole cycle, got [llength $edges]"
+    }
+    set total 0.0
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        set high [value_at $times $values $start]
+        set low $high
+        set closing [value_at $times $values $stop]
+        set high [expr {max($high, $closing)}]
+        set low [expr {min($low, $closing)}]
+        set k [expr {[find_index $times $start] + 1}]
+        while {$k < [llength $times] && [lindex $times $k] < $stop} {
+            set value [lindex $values $k]
+            set high [expr {max($high, $value)}]
+            set low [expr {min($low, $value)}]
+            incr k
+        }
+        set total [expr {$total + $high - $low}]
+    }
+    return [expr {$total / ([llength $edges] - 1)}]
+}

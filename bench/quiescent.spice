@@ -1,0 +1,51 @@
+leotrack quiescent: BUCK_EN low, output at 1.6 V, no load
+.include $ROOT/circuits/leotrack.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* DEVICE UNDER TEST
+Xdut vdd 0 vddlv vref_in vref_dc test_en buck_en vout lx sw_lv leotrack
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vddlv vddlv 0 {vdd_lv}
+
+* REFERENCE AND PINS
+Vref vref_src 0 0.8
+Rref vref_src vref_in 1k
+Vrefdc vref_dc_src 0 0.8
+Rrefdc vref_dc_src vref_dc 1k
+Vtest test_en_src 0 0
+Rtest test_en_src test_en 100
+Vbuck buck_en_src 0 0
+Rbuck buck_en_src buck_en 100
+
+* INDUCTOR, NO PA
+L1 lx lx_l 10u
+Rl lx_l vout 0.25
+
+* EDGE COUNTER INPUT
+Xcount sw_buf sw_lv vddlv 0 sg13g2_buf_1
+
+.save v(vout) i(vdd) i(vddlv)
+.tran 1n 6u 0 5n
+
+.control
+set num_threads=1
+run
+
+* A failed meas keeps its old value, so each result starts where it fails.
+let isupply = -(i(vdd) + i(vddlv))
+let iq = 1
+let vout_mean = 0
+meas tran iq avg isupply from=5u to=6u > /dev/null
+meas tran vout_mean avg v(vout) from=5u to=6u > /dev/null
+
+* The output must regulate for the figure to count.
+let iq_ma = 1000
+if vout_mean > 1.5 and vout_mean < 1.7
+  let iq_ma = iq * 1e3
+end
+echo "iq_ma = $&iq_ma"
+echo "vout_v = $&vout_mean"
+.endc
+.end

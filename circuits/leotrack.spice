@@ -1,0 +1,24 @@
+.subckt leotrack VDD VSS VDD_LV VREF_IN VREF_DC TEST_EN BUCK_EN VOUT LX SW_LV
+
+* BLOCKS
+Xmux VREF_IN VREF_DC TEST_EN VREF VDD VSS test_mux
+Xamp VREF VOUT GP GN IB_AMP VDD VSS lin_amp
+Xsense GP GN SP SN VDD VSS replica_sense
+Xcomp SP SN IB_COMP SW SW_LV VDD VDD_LV VSS hyst_comp
+Xpower SW BUCK_EN LX VOUT VDD VSS power_stage
+Xbias IB_AMP IB_COMP VDD VSS bias
+
+* WIRE LOADS
+* Estimates for the routing between blocks, until the core is drawn
+Xcw_vout VOUT VSS cparasitic c=1p
+Xcw_lx LX VSS cparasitic c=1p
+Xcw_gp GP VSS cparasitic c=0.5p
+Xcw_gn GN VSS cparasitic c=0.5p
+Xcw_sp SP VSS cparasitic c=100f
+Xcw_sn SN VSS cparasitic c=100f
+Xcw_sw SW VSS cparasitic c=50f
+Xcw_vref VREF VSS cparasitic c=100f
+Xcw_ib_amp IB_AMP VSS cparasitic c=100f
+Xcw_ib_comp IB_COMP VSS cparasitic c=100f
+
+.ends leotrack

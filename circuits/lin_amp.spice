@@ -1,0 +1,59 @@
+.subckt lin_amp VREF VOUT GP GN IB_AMP VDD VSS
+
+* BIAS MIRRORS
+XMBIAS IB_AMP IB_AMP VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 20 uA reference, long for matching
+XMTAIL TAIL IB_AMP VDD VDD sg13_hv_pmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u   ; 20 fingers, 400 uA tail
+XMBN BIAS_N IB_AMP VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 20 uA into the sink diode
+XMBND BIAS_N BIAS_N VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; two fingers of the folded sinks, long for matching
+XMBCN CASC_N IB_AMP VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 20 uA into the cascode diode
+XMBCND CASC_N CASC_N VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; weak diode puts CASC_N near 1.2 V, folded nodes near 0.4 V
+XMBCP CASC_P BIAS_N VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; 20 uA out of the pMOS cascode diode
+XMBCPD CASC_P CASC_P VDD VDD sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; CASC_P about 1.25 V below VDD
+
+* INPUT PAIR
+* The feedback gate is reached through XRLINK, where the loop testbench breaks the loop.
+XMINP FOLD_R VREF TAIL VDD sg13_hv_pmos w=2400u l=0.8u ng=120 as=462p ad=456p ps=2486u pd=2446u   ; weak inversion at 200 uA, and 0.8 um keeps the 3 nm length spread below 0.5 mV
+XMINN FOLD_L FB_GATE TAIL VDD sg13_hv_pmos w=2400u l=0.8u ng=120 as=462p ad=456p ps=2486u pd=2446u   ; matched to XMINP
+
+* FOLDED CASCODE SUMMING STAGE
+XMSINKL FOLD_L BIAS_N VSS VSS sg13_hv_nmos w=120u l=2u ng=30 as=24p ad=22.8p ps=140u pd=131.4u   ; 15 times XMBND, 300 uA, 100 uA left for the branch
+XMSINKR FOLD_R BIAS_N VSS VSS sg13_hv_nmos w=120u l=2u ng=30 as=24p ad=22.8p ps=140u pd=131.4u   ; matched to XMSINKL
+XMCASNL MIRROR_G CASC_N FOLD_L VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; low-impedance folded node
+XMCASNR GN CASC_N FOLD_R VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; matched to XMCASNL
+XMMIRL MIRROR_L MIRROR_G VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; wide-swing mirror, 100 uA
+XMMIRR MIRROR_R MIRROR_G VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; matched to XMMIRL
+XMCASPL MIRROR_G CASC_P MIRROR_L VDD sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; mirror cascode
+XMCASPR GP CASC_P MIRROR_R VDD sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; matched to XMCASPL
+
+* CLASS AB CONTROL
+* Floating pair between GP and GN. Each translinear loop sets the idle current of its output device.
+XMABP GN AB_P GP VDD sg13_hv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 2.5 times XMABPD
+XMABN GP AB_N GN VSS sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 2.5 times XMABND
+XMABPR AB_P_MID AB_P_MID VDD VDD sg13_hv_pmos w=48u l=0.4u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u   ; 12 fingers of the MP finger
+XMABPD AB_P AB_P AB_P_MID VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMABPS AB_P BIAS_N VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; 20 uA through the pMOS loop
+XMABNS AB_N IB_AMP VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 20 uA through the nMOS loop
+XMABND AB_N AB_N AB_N_MID VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMABNR AB_N_MID AB_N_MID VSS VSS sg13_hv_nmos w=24u l=0.45u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u   ; 12 fingers of the MN finger
+
+* OUTPUT PAIR
+* One instance each, because replica_sense copies a single finger at 1:500.
+* Idle current is about 1.4 mA at 20 uA in each loop, set by the 12:500 finger ratio to XMABPR and XMABNR.
+XMP VOUT GP VDD VDD sg13_hv_pmos w=2000u l=0.4u ng=500 as=381.2p ad=380p ps=2199u pd=2190u   ; 4 um fingers, sources 50 mA at 0.6 V drop at the slow corner
+XMN VOUT GN VSS VSS sg13_hv_nmos w=1000u l=0.45u ng=500 as=190.6p ad=190p ps=1195u pd=1190u   ; 2 um fingers, sinks 50 mA at 0.8 V at the slow corner
+
+* COMPENSATION
+* Cascoded Miller capacitors feed the cascode sources, so L_eff goes with C1 alone and not with C1 + Cc.
+* XCMILP is a plain Miller part on GP that damps the pMOS inner loop at 50 mA sourcing.
+XCCASP MIRROR_R VOUT cap_cmim w=89.4u l=89.4u   ; 12 pF
+XCMILP GP VOUT cap_cmim w=36.5u l=36.5u   ; 2 pF
+XCCASN FOLD_R VOUT cap_cmim w=63.2u l=63.2u   ; 6 pF
+
+* FEEDBACK DIVIDER
+XRTOP VOUT FB VSS rppd w=2u l=153.8u b=0   ; 20 kohm, 40 uA at 1.6 V
+XRBOT FB VSS VSS rppd w=2u l=153.8u b=0   ; matched to XRTOP
+XRLINK FB FB_GATE VSS rppd w=5u l=0.5u b=0   ; about 40 ohm, loop-break point of the loop testbench, pole with the input gate near 1 GHz
+XCTOP VOUT FB cap_cmim w=51.6u l=51.6u   ; 4 pF, equals XCBOT plus the input gate, so the divider stays flat
+XCBOT FB VSS cap_cmim w=25.8u l=25.8u   ; 1 pF
+
+.ends lin_amp

@@ -1,0 +1,109 @@
+Design notes
+============
+
+Each entry is a design failure met while building the first transistor-level cut, with its cause and its fix.
+Figures are from the schematic, at the typical corner unless another is named.
+
+Linear stage
+------------
+
+Divider pole at the feedback gate
+   The 20 kohm + 20 kohm divider drove the input gate with nothing across it, so a pole near 12 MHz sat on the crossover and the loop phase fell by 120 degrees between 6 and 16 MHz.
+   Matched capacitors now sit across the divider (4 pF over 1 pF plus the input gate), which makes the divider flat.
+
+Sign of the current-injection ratio
+   The loop bench first took the current ratio with the wrong sign, which showed a loop gain near 1 from 40 MHz up.
+   The ratio follows Middlebrook's definition now, and the method was checked against a passive loop with a known answer (agreement to seven digits).
+
+Output inductance with plain Miller compensation
+   Plain Miller capacitors gave L_eff = 211 nH at idle (3.0 V), because gm2 is only about 40 mS at 1.4 mA of idle current.
+   The Miller capacitors now feed the cascode sources, so L_eff follows C1 rather than C1 + Cc.
+
+Inner loop of the cascoded compensation
+   With 50 mA sourced, the loop from VOUT through the cascoded capacitor, the cascode source and GP back to VOUT has two integrators and little damping, and the gain margin fell to 5 to 8 dB near 80 MHz.
+   A series resistor made it worse.
+   A 2 pF plain Miller part on GP damps it, and the cascoded capacitors are 12 pF (pMOS side) and 6 pF (nMOS side).
+   The gain margin is now 12.6 dB or more at every corner, but L_eff at idle rose to 128 nH against the 80 nH budget (row ``output_inductance``, pending).
+
+Sink mirror ratio after a length change
+   The folded sinks went to L = 2 um with twice the width while their bias diode kept its width, so each sink ran at 600 uA and the amplifier railed at 1.85 V.
+   The diode now has two fingers.
+   The offset bench's regulation check printed its failing value, as it should.
+
+Offset from the kit's length spread
+   The kit draws an absolute 3 nm sigma on L for every instance, so at L = 0.4 um the input pair alone gave an offset sigma of 3.1 mV.
+   The pair is now 2400/0.8 um, and the sigma over 30 samples is 0.77 mV (offset bench, tt).
+
+Idle current after bias mirror changes
+   The floating class-AB pair split its current differently after the bias mirror lengths changed, and the idle current fell from 1.46 to 0.91 mA.
+   The translinear reference is now 12 fingers of the output finger, which gives 1.37 mA at 3.3 V.
+
+Operating points of the loop bench at the fast corner
+   Forcing up to 98 mA into VOUT from an ideal bench source started Newton far from the solution, and some points diverged during gmin stepping.
+   A point could pass its operating point and then fail in the AC analysis, which re-solves it, and one such point printed a stale 99.5 degrees.
+   The bench now holds VOUT near its target through 1 kohm (no current at the solution), and prints -180 degrees and -100 dB for any point whose analyses did not all run.
+
+Power stage
+-----------
+
+Dead time too short
+   The first cut fed the big gates straight back into the break-before-make gating, so the dead time was one gate and a driver chain, 0.5 to 0.7 ns.
+   Each turn-off is now sensed through a one-sided RC (19.4 kohm rppd, 256 fF MIM) and an inverter.
+   The dead time is 3.8 to 6.5 ns over the four corners (power bench).
+
+Figures printed by meas
+   ngspice's meas prints ``name = value`` lines, which the sign-off read as figures.
+   Every meas in the benches writes to /dev/null, and each result is preset to a failing value, because a failed meas keeps its old value.
+
+Comparator and bias
+-------------------
+
+Latching window too slow on a ramp
+   The first comparator set its window with a cross-coupled pMOS latch of ratio 1.1 on the folded cascode.
+   Its static window was right (12.9 mV), but on the 0.04 mV/ns ramp LX had not moved 75 ns after the threshold.
+   Before the flip the off-side latch node sits near VDD and has to slew about 1 V on roughly 100 fF with only the growing imbalance current, about 9 nA/ns, so the passage takes about 150 ns however fast the latch regenerates afterwards.
+   The window now comes from a current of about 1.2 uA (1/17 of the tail) that the output state steers into one folding node, so h = 4 n UT atanh(IH / It), which still follows absolute temperature.
+   The cross-coupled load stays at ratio 0.6, as a gain boost that never latches.
+   The delay is now 24.6 to 31.9 ns on the fast ramp and 26.9 to 35.7 ns on the slow one over the four corners (comp_delay).
+
+Systematic offset from the second stage
+   The second-stage mirror tripped with very different drain voltages on its two sides, which gave 1.4 mV of systematic offset.
+   The mirror is now 1 um long, and the first buffer inverter has a weak pMOS so it trips near the mirror's diode voltage.
+   The systematic offset is below 0.1 mV at every corner.
+
+Random offset of the comparator
+   Short sinks and small loads gave an offset sigma of 1.25 mV against the 1 mV target.
+   Sinks of 12/16 um and loads of 3/3 um bring it to 0.85 to 0.88 mV over 30 samples at each corner (hysteresis bench), at a cost of about 8 ns of delay.
+
+Timestep too small at the comparator trip
+   Up to 10 of 30 mismatch samples of the hysteresis bench stopped with "timestep too small" at the moment the steered current snaps over, nearly always naming the bias node NA, and only with the bias and the power stage both present.
+   The steering switch on the SW side floated for one stage delay, so both switches are now driven from the first buffer stage through at most one small inverter, and the steering node has its 20 fF wire load.
+   That left one sample at the fast corner.
+   The trip is decided by nanoamps on small nodes, so the bench now runs with abstol = 1e-13 and vntol = 1e-7 and a 5 ns step limit, and all 120 samples run at the four corners.
+
+Static thresholds by DC sweep
+   The first delay bench found the static thresholds by DC sweeps, whose operating points stopped converging once the power stage had its break-before-make loop.
+   The comparator benches now ramp both supplies over 1 us and find the thresholds by a slow triangle (about 0.015 mV of threshold error).
+
+Negative inductor current at the rising LX edge
+   With the output held at 1.6 V, a full-window ramp at 0.015 mV/ns left the inductor current at -13 mA by the rising edge, so LX rose during the dead time and the delay read short at the slow corner.
+   Each slope now crosses a threshold only from 3 mV before to 3 mV after, and moves at 0.1 mV/ns between the thresholds, so the inductor current at every rising edge is 62 to 161 mA (printed as il_at_rise_min_ma).
+
+Start-up bench blind to a dead start-up branch
+   A supply ramp couples enough charge into the beta multiplier to start it in simulation even with the start-up device removed, so a ramp alone cannot show a dead start-up branch.
+   The bench adds a run from the zero-current state.
+   That run first also preset the start-up node itself, which started the core whatever the start-up branch did, and a pull-up with its gate on VDD still settled in 4.4 us.
+   The start-up node is now left free, and the same fault prints settle_us = 1000.
+
+Whole modulator
+---------------
+
+Operating point at the fast corner
+   With every block present, the operating point of the tracking and quiescent benches failed at the fast corner (gmin and source stepping both failed, the result was NaN).
+   Any one block removed let it converge, so it is the sum of several stable states (comparator, break-before-make gating), not a faulty block.
+   Raising gmin steps helped the whole modulator but broke the loop bench's points.
+   A 1 Tohm shunt from each node (``rshunt``) serves every bench.
+
+Timestep too small at an LX edge
+   The switching bench at the fast corner stopped at 2.9 us with "timestep too small" on a hard LX edge.
+   ``trtol=1`` (the default is 7) holds the step to the truncation error more tightly and carries it through, at about twice the run time.

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation.
+A second reading of the plan and the specification added cases C1 to C4.
+Each finding below has its failing case, its severity, the fix taken (or the reason for none) and the test or run that covers it.
+Rows whose bench is not built yet name the pending row that holds them open.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Output pair of 8 pF at the slow corner makes the closed loop look like 136 to 312 nH, so the ripple alone gives 19 to 48 mV rms.
+     - serious
+     - L_eff = (C1 + Cc) / (beta gm1 gm2) budgeted at 80 nH or less, gm1 at least 3.5 mS, Cc at least 2 C1.
+     - ``loop`` prints ``zout_1p5mhz_ohm``, ``zout_3mhz_ohm`` and ``leff_nh``, held by the project row ``output_inductance``, which misses (128 nH at tt, 184 nH at slow) and is pending. Row ``tracking_error`` at every corner meets 30 mV.
+   * - R2
+     - A loop delay of 40 ns adds VDD td / L = 13 mA of overshoot to the ripple, so efficiency reads 3 to 4 points high in a model fed the static window.
+     - serious
+     - dI = 500 h / RS + VDD td / L, and RS is set from the measured delay.
+     - ``switching`` prints ``ripple_ma`` beside ``fsw_mhz``; the agreement row is pending with the model.
+   * - R3
+     - The comparator delay was given for a step, but the sense node ramps at 0.015 to 0.04 mV/ns, so the real delay is 45 to 73 ns plus the driver.
+     - serious
+     - Threshold-to-LX delay specified for both ramps: 40 ns at 0.04 mV/ns and 70 ns at 0.015 mV/ns.
+     - ``comp_delay`` with the project rows ``comp_delay_fast`` and ``comp_delay_slow`` at every corner.
+   * - R4
+     - A 4 us window with the inductor current anywhere between 7 and 57 mA at its edges moves the efficiency by +-3 points.
+     - serious
+     - The stored energy of L and C between the window edges is subtracted from the supply energy.
+     - ``tracking_post.tcl`` through ``measure.tcl``; the lossless LC case in ``tests/measure.test`` reads 100%.
+   * - R5
+     - The 32 mA load swing is smaller than the ripple band, so the buck locks to one cycle per envelope period and its power share falls to 68 to 75%.
+     - serious
+     - buck_share is the mean inductor current over the mean load current; the power share is printed beside it.
+     - ``tracking`` prints ``buck_share_pct`` and ``buck_power_share_pct``.
+   * - R6
+     - Counting edges in a 5 us window reads a true 0.65 MHz as 0.8 MHz in some phases.
+     - serious
+     - f = (N - 1) / (t_last - t_first) over rising LX edges, 0 with fewer than three edges.
+     - ``tests/measure.test``: known answers at 0.65 and 3.55 MHz in two phases each.
+   * - R7
+     - A window set by overdrive under constant-gm bias falls to 7.5 mV at slow_cold.
+     - serious
+     - The window is set in weak inversion, so it follows absolute temperature (9.7 to 14.9 mV for 12.5 mV at 27 C).
+     - Row ``hysteresis`` at four corners by 30 samples at 3.0 V.
+   * - R8
+     - With BUCK_EN low, 10 uH against the LX capacitance resonates near the loop crossover with nothing to damp it.
+     - serious
+     - A damping switch of about 2 kohm from LX to VOUT is on while BUCK_EN is low (see C4).
+     - ``loop`` points with BUCK_EN low, with and without the PA, at every corner.
+   * - R9
+     - A bias that never starts is within 2% of its final value of zero, a slow ramp gives a negative figure, and a measure that finds nothing prints nothing.
+     - serious
+     - settle_us counts from the end of the ramp and fails unless every current ends in its band and settles (see C1); each measure prints a failing value when it finds nothing.
+     - Row ``startup`` for both ramps, project row ``startup_branch``; ``tests/startup_post.test``.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - m1
+     - The cost of comparator offset was overstated about nine times (0.7 mW per mV, not 6.6 mW).
+     - minor
+     - Offset sigma target of 1 mV.
+     - ``hysteresis`` prints ``comp_offset_mv`` for every sample (sigma 0.86 mV at fast).
+   * - m2
+     - The buck's slew margin near 2.0 V at 3.0 V is under 3 mA/us, not 7 mA/us.
+     - minor
+     - The linear stage carries the shortfall near the crest.
+     - Row ``tracking_error`` at the slow corners.
+   * - m3
+     - IB_SENSE fed no port.
+     - minor
+     - Removed; the sense replicas need no bias.
+     - ``replica_sense`` has no bias port.
+   * - m4
+     - The replica copy ignored the Vds difference at the crest.
+     - minor
+     - None in this cut, because switching and tracking meet their rows with the plain replica. A cascode to VOUT stays the option.
+     - Rows ``switching_frequency`` and ``tracking_error``.
+   * - m5
+     - The flow's slack figures were not named as the locked rows need them.
+     - minor
+     - Names follow the locked rows.
+     - Pending with the edge counter.
+   * - m6
+     - The CPU budget left out several benches.
+     - minor
+     - Budget recomputed; the layout fault is judged by DRC or LVS.
+     - The whole sign-off run takes about 7 minutes on 8 cores.
+   * - m7
+     - The tracking budget's ripple line depended on the switching frequency.
+     - minor
+     - Written with L_eff.
+     - ``loop`` prints ``leff_nh``; row ``output_inductance``.
+   * - m8
+     - The idle device of the output pair carries less than its idle current during the ripple.
+     - minor
+     - The model uses the operating bias.
+     - Pending with the model.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A bias that stays in its zero-current state has final currents at leakage and prints settle_us = 0. A supply ramp alone also starts the beta multiplier in simulation, so a ramp bench cannot see a dead start-up branch.
+     - serious
+     - settle_us prints 1000 unless every final current lies within 20 uA +-50% and has settled, and each run lasts at least 60 us after the ramp. A second run starts with the supply up and the core held at zero current, the start-up node left free.
+     - Row ``startup``; planted fault ``startup_pullup_gate`` (the start-up pull-up's gate on VDD) must fail it.
+   * - C2
+     - Hysteresis and tracking simulate the schematic even once the core is drawn, so a slower or narrower extracted comparator would pass unseen.
+     - serious
+     - Not built yet. The drawn core gets a configuration of kind analog that runs the hysteresis row on its extracted netlist, and tracking includes the same extracted core and fails without it.
+     - Pending ``core_layout``.
+   * - C3
+     - "Counts SW_LV edges" does not say which edges, so bounds set for one edge per cycle can be wrong by a factor of two, and a slow clock can miss edges.
+     - serious
+     - COUNT is the number of rising SW_LV edges after a two-flop synchroniser, it saturates, LO and HI are inclusive, and CLK must be at least four times the highest switching frequency.
+     - Pending ``edge_counter``, whose entry carries this rule.
+   * - C4
+     - With BUCK_EN low, 10 uH against the LX capacitance forms a series resonance near 14 MHz, which can add a unity crossing with little phase margin that a coarse sweep steps over.
+     - serious
+     - A 2 kohm rppd with a transmission gate from LX to VOUT is on while BUCK_EN is low. The loop bench includes the real power stage, sweeps at 1000 points a decade (steps of 0.23%, finer than the notch), and reports the worst crossing.
+     - Row ``phase_margin`` and ``gain_margin``, BUCK_EN-low points. Without the damping switch the gain margin at those points fell to about 5.5 dB, so the bench does see the resonance.
