@@ -30,10 +30,10 @@ XMCASPR GP CASC_P MIRROR_R VDD sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.8p ps
 XMABP GN AB_P GP VDD sg13_hv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 2.5 times XMABPD
 XMABN GP AB_N GN VSS sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 2.5 times XMABND
 XMABPR AB_P_MID AB_P_MID VDD VDD sg13_hv_pmos w=48u l=0.4u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u   ; 12 fingers of the MP finger
-XMABPD AB_P AB_P AB_P_MID VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMABPD AB_P AB_P AB_P_MID VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; loop diode, its Vgs is copied by XMABP
 XMABPS AB_P BIAS_N VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; 20 uA through the pMOS loop
 XMABNS AB_N IB_AMP VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 20 uA through the nMOS loop
-XMABND AB_N AB_N AB_N_MID VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMABND AB_N AB_N AB_N_MID VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; loop diode, its Vgs is copied by XMABN
 XMABNR AB_N_MID AB_N_MID VSS VSS sg13_hv_nmos w=24u l=0.45u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u   ; 12 fingers of the MN finger
 
 * OUTPUT PAIR

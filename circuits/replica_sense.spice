@@ -12,7 +12,7 @@ XMRN MIR GN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * Unity pMOS mirror turns the sunk replica current into a current into RSN.
 * Long devices keep the copy accurate down to the microamps of the idle state.
 XMMD MIR MIR VDD VDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMMO SN MIR VDD VDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRSN SN VSS VSS rppd w=4u l=2.2u b=0
+XMMO SN MIR VDD VDD sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; matched to XMMD
+XRSN SN VSS VSS rppd w=4u l=2.2u b=0   ; matched to XRSP, so the sense is the difference of the two currents
 
 .ends replica_sense

@@ -94,7 +94,7 @@ The two commands for a first look:
 
 `make BENCH` runs any other bench at the typical corner (tracking, switching, quiescent, hysteresis, offset, loop, startup, comp_delay, power), and `make plots` redraws the plots in `doc/` from the tracking and switching runs.
 The CI entry point is `.ci/run`.
-It installs Tcl, tcllib, make and rsync from Debian and needs gnuplot only for `make plots`.
+It installs Tcl, tcllib and make from Debian and needs gnuplot only for `make plots`.
 
 ## Repository
 
