@@ -1,13 +1,22 @@
 leotrack quiescent: BUCK_EN low, output at 1.6 V, no load
 .include $ROOT/circuits/leotrack.spice
+.include $ROOT/bench/lib/package.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * DEVICE UNDER TEST
-Xdut vdd 0 vddlv vref_in vref_dc test_en buck_en vout lx sw_lv leotrack
+Xdut vdd_c vss_c pvdd_c pgnd_c vddlv_c vref_in vref_dc test_en buck_en vout lx sw_lv leotrack
+
+* PACKAGE
+Xbw_vdd vdd_c vdd bondwire
+Xbw_vss vss_c 0 bondwire
+Xbw_pvdd pvdd_c vdd bondwire
+Xbw_pgnd pgnd_c 0 bondwire
+Xbw_vddlv vddlv_c vddlv bondwire
 
 * SUPPLIES
-Vdd vdd 0 {vdd}
-Vddlv vddlv 0 {vdd_lv}
+* Both supplies ramp from zero, so the run starts from the all-zero state.
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vddlv vddlv 0 pwl(0 0 1u {vdd_lv})
 
 * REFERENCE AND PINS
 Vref vref_src 0 0.8
@@ -24,7 +33,7 @@ L1 lx lx_l 10u
 Rl lx_l vout 0.25
 
 * EDGE COUNTER INPUT
-Xcount sw_buf sw_lv vddlv 0 sg13g2_buf_1
+Xcount sw_buf sw_lv vddlv_c vss_c sg13g2_buf_1
 
 .save v(vout) i(vdd) i(vddlv)
 .tran 1n 6u 0 5n

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] lib measure.tcl]
+
 # SETTINGS
 # A current counts as settled within 2% of its final value. A final current
 # outside 10 to 30 uA means a bias that never started or ran away, whatever its
@@ -13,60 +15,9 @@ namespace eval startup_post {
 }
 
 # DATA FILE
-# Reads a wrdata table with a header of vector names and returns a dict of
-# column name to list of values. Any doubt about the file is an error.
 proc startup_post::read_table {path} {
     variable required_columns
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string trim $line] ne ""} {
-            lappend lines $line
-        }
-    }
-    if {[llength $lines] < 3} {
-        error "$path holds fewer than two rows of data"
-    }
-
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    foreach name $required_columns {
-        if {[lsearch -exact $names $name] < 0} {
-            error "$path has no column $name"
-        }
-    }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    set row_number 1
-    foreach line [lrange $lines 1 end] {
-        incr row_number
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $names]} {
-            error "$path line $row_number has [llength $values] values for [llength $names] columns"
-        }
-        foreach name $names value $values {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                error "$path line $row_number: '$value' is not a number"
-            }
-            dict lappend columns $name $value
-        }
-    }
-
-    set previous -Inf
-    foreach time [dict get $columns time] {
-        if {$time < $previous} {
-            error "$path: time runs backwards at $time"
-        }
-        set previous $time
-    }
-    return $columns
+    return [measure::read_data $path $required_columns]
 }
 
 # MEASURES

@@ -1,23 +1,32 @@
-leotrack switching: DC output of 1.6 V into 50 ohm
+leotrack switching: DC output of 1.6 V into 50 ohm, reference from the test path
 .include $ROOT/circuits/leotrack.spice
+.include $ROOT/bench/lib/package.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * DEVICE UNDER TEST
-Xdut vdd 0 vddlv vref_in vref_dc test_en buck_en vout lx sw_lv leotrack
+Xdut vdd_c vss_c pvdd_c pgnd_c vddlv_c vref_in vref_dc test_en buck_en vout lx sw_lv leotrack
+
+* PACKAGE
+Xbw_vdd vdd_c vdd bondwire
+Xbw_vss vss_c 0 bondwire
+Xbw_pvdd pvdd_c vdd bondwire
+Xbw_pgnd pgnd_c 0 bondwire
+Xbw_vddlv vddlv_c vddlv bondwire
 
 * SUPPLIES
-Vdd vdd 0 {vdd}
-Vddlv vddlv 0 {vdd_lv}
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vddlv vddlv 0 pwl(0 0 1u {vdd_lv})
 
 * REFERENCE AND PINS
-* Test mode holds the reference at 0.8 V from VREF_DC.
-Vref vref_src 0 0.8
+* TEST_EN selects VREF_DC at 0.8 V. The envelope input sits at 0.5 V, so a reference
+* taken from the wrong input, or a mix of both, moves the output off 1.6 V.
+Vref vref_src 0 0.5
 Rref vref_src vref_in 1k
 Vrefdc vref_dc_src 0 0.8
 Rrefdc vref_dc_src vref_dc 1k
-Vtest test_en_src 0 pwl(0 0 20n 0 22n {vdd})
+Vtest test_en_src 0 pwl(0 0 1u {vdd})
 Rtest test_en_src test_en 100
-Vbuck buck_en_src 0 pwl(0 0 20n 0 22n {vdd})
+Vbuck buck_en_src 0 pwl(0 0 1u {vdd})
 Rbuck buck_en_src buck_en 100
 
 * INDUCTOR AND PA
@@ -28,9 +37,11 @@ Rpa vout 0 50
 Cpa vout 0 100p
 
 * EDGE COUNTER INPUT
-Xcount sw_buf sw_lv vddlv 0 sg13g2_buf_1
+Xcount sw_buf sw_lv vddlv_c vss_c sg13g2_buf_1
 
 .save v(vout) v(lx) v(vdd) i(vml)
+.save v(pvdd_c) v(pgnd_c) v(vss_c) v(xdut.xpower.pgate) v(xdut.xpower.ngate)
+.save v(xdut.xpower.p_drive2) v(xdut.xpower.n_drive2)
 .tran 0.5n 10u 0 2n
 
 .control
@@ -39,13 +50,18 @@ run
 let vlx = v(lx)
 let il = i(vml)
 let vdd = v(vdd)
+let vout = v(vout)
+let lx = v(lx)
+let pvdd = v(pvdd_c)
+let pgnd = v(pgnd_c)
+let vss = v(vss_c)
+let pgate = v(xdut.xpower.pgate)
+let ngate = v(xdut.xpower.ngate)
+let pdrive = v(xdut.xpower.p_drive2)
+let ndrive = v(xdut.xpower.n_drive2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata switching.dat vlx il vdd
-
-let vout_mean = 0
-meas tran vout_mean avg v(vout) from=3u to=10u > /dev/null
-echo "vout_v = $&vout_mean"
+wrdata switching.dat vlx il vdd vout lx pvdd pgnd vss pgate ngate pdrive ndrive
 .endc
 .end

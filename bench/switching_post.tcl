@@ -1,14 +1,16 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 
 proc main {arguments} {
-    set options [measure::parse_options $arguments {-start 3e-6 -data {}}]
+    set options [measure::parse_options $arguments {-start 4e-6 -powerup 3e-6 -target 1.6
+        -tolerance 0.03 -data {}}]
     set start [dict get $options -start]
+    set target [dict get $options -target]
     set path [dict get $options -data]
     if {$path eq ""} {
         set path [file join $::env(SIGNOFF_DIR) switching.dat]
     }
 
-    set data [measure::read_data $path {time vlx il vdd}]
+    set data [measure::read_data $path {time vlx il vdd vout lx pvdd pgnd vss pgate ngate pdrive ndrive}]
     dict with data {}
 
     set stop [lindex $time end]
@@ -19,15 +21,33 @@ proc main {arguments} {
     set edges [measure::rising_edges $time $vlx $threshold $start $stop]
     set frequency [measure::edge_frequency $edges]
 
+    # REGULATION
+    # The frequency only counts at the output that the row names.
+    set vout_mean [measure::time_mean $time $vout $start $stop]
+    if {abs($vout_mean - $target) > [dict get $options -tolerance]} {
+        set frequency 0.0
+    }
+
     # A window without one whole cycle has no ripple, so it prints -1 mA to fail.
     set ripple -1e-3
     if {[llength $edges] >= 2} {
         set ripple [measure::ripple $time $il $edges]
     }
 
+    lassign [measure::switch_stress $data] vds vgs vgd
+    set overshoot [expr {[measure::peak $time $vout [lindex $time 0] [dict get $options -powerup]] - $target}]
+    set bounce [measure::peak_magnitude $time $vss $start $stop]
+
     puts [format "fsw_mhz = %.4f" [expr {$frequency * 1e-6}]]
+    puts [format "vout_v = %.4f" $vout_mean]
     puts [format "ripple_ma = %.3f" [expr {$ripple * 1e3}]]
     puts "edges = [llength $edges]"
+    puts [format "stress_v = %.4f" [expr {max($vds, $vgs, $vgd)}]]
+    puts [format "stress_vds_v = %.4f" $vds]
+    puts [format "stress_vgs_v = %.4f" $vgs]
+    puts [format "stress_vgd_v = %.4f" $vgd]
+    puts [format "vss_bounce_mv = %.3f" [expr {$bounce * 1e3}]]
+    puts [format "powerup_overshoot_mv = %.2f" [expr {$overshoot * 1e3}]]
 }
 
 if {[catch {main $argv} message]} {

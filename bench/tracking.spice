@@ -1,23 +1,34 @@
 leotrack tracking: 1 MHz sine envelope, 0.8 to 2.4 V into the PA load
 .include $ROOT/circuits/leotrack.spice
+.include $ROOT/bench/lib/package.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * DEVICE UNDER TEST
-Xdut vdd 0 vddlv vref_in vref_dc test_en buck_en vout lx sw_lv leotrack
+Xdut vdd_c vss_c pvdd_c pgnd_c vddlv_c vref_in vref_dc test_en buck_en vout lx sw_lv leotrack
+
+* PACKAGE
+* PVDD and VDD are tied on the board, each through its own bond wire.
+Xbw_vdd vdd_c vdd bondwire
+Xbw_vss vss_c 0 bondwire
+Xbw_pvdd pvdd_c vdd bondwire
+Xbw_pgnd pgnd_c 0 bondwire
+Xbw_vddlv vddlv_c vddlv bondwire
 
 * SUPPLIES
-Vdd vdd 0 {vdd}
-Vddlv vddlv 0 {vdd_lv}
+* Both supplies ramp from zero with BUCK_EN following, so the run starts from the
+* all-zero state and shows the whole power-up.
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vddlv vddlv 0 pwl(0 0 1u {vdd_lv})
 
 * REFERENCE AND PINS
-* The envelope starts at its mean so the loop starts from its operating point.
-Vref vref_src 0 sin(0.8 0.4 1meg)
+* The envelope holds its mean until 2 us, so the power-up settles to 1.6 V first.
+Vref vref_src 0 sin(0.8 0.4 1meg 2u)
 Rref vref_src vref_in 1k
 Vrefdc vref_dc_src 0 0.8
 Rrefdc vref_dc_src vref_dc 1k
 Vtest test_en_src 0 0
 Rtest test_en_src test_en 100
-Vbuck buck_en_src 0 pwl(0 0 20n 0 22n {vdd})
+Vbuck buck_en_src 0 pwl(0 0 1u {vdd})
 Rbuck buck_en_src buck_en 100
 
 * INDUCTOR AND PA
@@ -29,10 +40,12 @@ Rpa vout_r 0 50
 Cpa vout 0 100p
 
 * EDGE COUNTER INPUT
-Xcount sw_buf sw_lv vddlv 0 sg13g2_buf_1
+Xcount sw_buf sw_lv vddlv_c vss_c sg13g2_buf_1
 
 .save v(vout) v(vref_src) v(lx) v(vdd) v(vddlv) i(vml) i(vmr) i(vdd) i(vddlv)
-.tran 0.5n 8u 0 2n
+.save v(pvdd_c) v(pgnd_c) v(vss_c) v(xdut.xpower.pgate) v(xdut.xpower.ngate)
+.save v(xdut.xpower.p_drive2) v(xdut.xpower.n_drive2)
+.tran 0.5n 9u 0 2n
 
 .control
 set num_threads=1
@@ -42,9 +55,17 @@ let vref = v(vref_src)
 let il = i(vml)
 let iload = i(vmr)
 let psupply = -(v(vdd) * i(vdd) + v(vddlv) * i(vddlv))
+let lx = v(lx)
+let pvdd = v(pvdd_c)
+let pgnd = v(pgnd_c)
+let vss = v(vss_c)
+let pgate = v(xdut.xpower.pgate)
+let ngate = v(xdut.xpower.ngate)
+let pdrive = v(xdut.xpower.p_drive2)
+let ndrive = v(xdut.xpower.n_drive2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata tracking.dat vout vref il iload psupply
+wrdata tracking.dat vout vref il iload psupply lx pvdd pgnd vss pgate ngate pdrive ndrive
 .endc
 .end

@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 
 proc main {arguments} {
-    set options [measure::parse_options $arguments {-t1 4e-6 -t2 8e-6 -inductance 10e-6 -capacitance 100e-12 -gain 2.0 -data {}}]
+    set options [measure::parse_options $arguments {-t1 5e-6 -t2 9e-6 -start 2e-6 -target 1.6
+        -inductance 10e-6 -capacitance 100e-12 -gain 2.0 -data {}}]
     set t1 [dict get $options -t1]
     set t2 [dict get $options -t2]
     set path [dict get $options -data]
@@ -9,19 +10,32 @@ proc main {arguments} {
         set path [file join $::env(SIGNOFF_DIR) tracking.dat]
     }
 
-    set data [measure::read_data $path {time vout vref il iload psupply}]
+    set data [measure::read_data $path {time vout vref il iload psupply lx pvdd pgnd vss pgate ngate pdrive ndrive}]
     dict with data {}
 
     lassign [measure::tracking_error $time $vout $vref $t1 $t2 [dict get $options -gain]] rms delay
     set efficiency [measure::efficiency $time $vout $iload $psupply $il $t1 $t2 \
         [dict get $options -inductance] [dict get $options -capacitance]]
     lassign [measure::shares $time $vout $il $iload $t1 $t2] current_share power_share
+    lassign [measure::switch_stress $data] vds vgs vgd
+
+    # POWER-UP AND BOUNCE
+    # The reference holds its mean until the start, so the target is a constant there.
+    set overshoot [expr {[measure::peak $time $vout [lindex $time 0] [dict get $options -start]]
+                         - [dict get $options -target]}]
+    set bounce [measure::peak_magnitude $time $vss $t1 $t2]
 
     puts [format "error_mv = %.4f" [expr {$rms * 1e3}]]
     puts [format "efficiency_pct = %.3f" [expr {$efficiency * 100}]]
     puts [format "buck_share_pct = %.3f" [expr {$current_share * 100}]]
     puts [format "buck_power_share_pct = %.3f" [expr {$power_share * 100}]]
     puts [format "delay_ns = %.3f" [expr {$delay * 1e9}]]
+    puts [format "stress_v = %.4f" [expr {max($vds, $vgs, $vgd)}]]
+    puts [format "stress_vds_v = %.4f" $vds]
+    puts [format "stress_vgs_v = %.4f" $vgs]
+    puts [format "stress_vgd_v = %.4f" $vgd]
+    puts [format "vss_bounce_mv = %.3f" [expr {$bounce * 1e3}]]
+    puts [format "powerup_overshoot_mv = %.2f" [expr {$overshoot * 1e3}]]
 }
 
 if {[catch {main $argv} message]} {

@@ -16,6 +16,18 @@ proc match_near {expected actual} {
 
 # SIGNAL HELPERS
 
+# Node voltages of the power stage with known stress: the pMOS switch sees 3.9 V
+# drain-source and 4.0 V gate-drain while LX rings 0.6 V below ground.
+proc stress_columns {times lx} {
+    set pvdd [lmap time $times {expr {3.3}}]
+    set pgnd [lmap time $times {expr {0.0}}]
+    set pgate [lmap value $lx {expr {$value > 1.65 ? 0.0 : 3.4}}]
+    set ngate [lmap value $lx {expr {$value > 1.65 ? 0.0 : 3.3}}]
+    set pdrive [lmap value $pgate {expr {$value > 1.65 ? 0.0 : 3.3}}]
+    set ndrive [lmap value $ngate {expr {$value > 1.65 ? 0.0 : 3.3}}]
+    return [list $pvdd $pgnd $pgate $ngate $pdrive $ndrive]
+}
+
 # Uneven steps, 0.4 to 1.6 times base
 proc uneven_times {start stop base} {
     set times {}
@@ -310,26 +322,86 @@ test ripple-3 {one edge has no whole cycle} -body {
     measure::ripple {0 1 2} {0 1 0} {1}
 } -returnCodes error -match glob -result {ripple needs two edges*}
 
+# PEAKS AND STRESS
+
+test peak-1 {largest value inside the window, one outside ignored} -body {
+    measure::peak {0 1 2 3 4 5 6} {0.0 5.0 1.0 2.0 1.0 1.0 9.0} 2 4.5
+} -result 2.0
+
+test peak-2 {interpolated window edges count} -body {
+    measure::peak {0 1 2} {0 4 0} 0.5 0.75
+} -result 3.0
+
+test peak-magnitude {a negative excursion larger than the positive one} -body {
+    measure::peak_magnitude {0 1 2 3} {0 0.2 -0.3 0} 0 3
+} -result 0.3
+
+test difference-1 {largest magnitude of a difference} -body {
+    measure::largest_difference {1.0 2.0 3.0} {1.0 5.0 2.0}
+} -result 3.0
+
+test difference-2 {the same columns in the other order} -body {
+    measure::largest_difference {1.0 5.0 2.0} {1.0 2.0 3.0}
+} -result 3.0
+
+test difference-3 {columns of unequal length fail} -body {
+    measure::largest_difference {1 2} {1 2 3}
+} -returnCodes error -match glob -result {largest_difference needs*}
+
+test stress-1 {drain-source, gate-source and gate-drain of a known ringing} -body {
+    set times {0 1 2 3}
+    set lx {3.3 -0.6 0.0 3.3}
+    lassign [stress_columns $times $lx] pvdd pgnd pgate ngate pdrive ndrive
+    set columns [dict create pvdd $pvdd pgnd $pgnd lx $lx pgate $pgate ngate $ngate pdrive $pdrive ndrive $ndrive]
+    measure::switch_stress $columns
+} -result {3.9 3.3 4.0}
+
+test stress-2 {an LX spike above the supply loads the nMOS side} -body {
+    set times {0 1 2 3}
+    set lx {3.3 4.2 0.0 3.3}
+    lassign [stress_columns $times $lx] pvdd pgnd pgate ngate pdrive ndrive
+    set columns [dict create pvdd $pvdd pgnd $pgnd lx $lx pgate $pgate ngate $ngate pdrive $pdrive ndrive $ndrive]
+    measure::switch_stress $columns
+} -result {4.2 3.3 4.2}
+
+test stress-3 {a missing node fails} -body {
+    measure::switch_stress [dict create pvdd {3.3} pgnd {0} lx {1}]
+} -returnCodes error -match glob -result {*}
+
 # POST SCRIPTS
 
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-test-[pid]]
 file mkdir $work
 
 proc write_tracking {directory} {
-    set times [uneven_times 0.0 8.2e-6 1e-9]
-    set vref [lmap time $times {expr {0.8 + 0.4 * sin($::omega * $time)}}]
+    set times [uneven_times 0.0 9.2e-6 1e-9]
+    set vref [lmap time $times {
+        expr {$time < 2e-6 ? 0.8 : 0.8 + 0.4 * sin($::omega * ($time - 2e-6))}
+    }]
     set vout [lmap time $times {
         set square [expr {sin(4 * $::omega * $time + 0.3) >= 0 ? 4e-3 : -4e-3}]
-        expr {2 * (0.8 + 0.4 * sin($::omega * ($time - 41e-9))) + $square}
+        set bump [expr {$time > 0.9e-6 && $time < 1.1e-6 ? 0.12 : 0.0}]
+        set delayed [expr {$time - 41e-9}]
+        set ideal [expr {$delayed < 2e-6 ? 0.8 : 0.8 + 0.4 * sin($::omega * ($delayed - 2e-6))}]
+        expr {2 * $ideal + ($time > 2e-6 ? $square : 0.0) + $bump}
     }]
     set iload [lmap value $vout {expr {$value / 50.0}}]
     set il [lmap value $iload {expr {0.9 * $value}}]
     set psupply [lmap value $vout current $iload {expr {$value * $current / 0.7}}]
-    write_table [file join $directory tracking.dat] {time vout vref il iload psupply} \
-        [list $times $vout $vref $il $iload $psupply]
+    set lx [lmap time $times {
+        set phase [expr {fmod($time, 500e-9) / 500e-9}]
+        expr {$phase < 0.5 ? 3.3 : ($phase < 0.52 ? -0.6 : 0.0)}
+    }]
+    set vss [lmap time $times {
+        expr {$time > 3e-6 && $time < 3.1e-6 ? 0.1 : ($time > 6e-6 && $time < 6.1e-6 ? -0.02 : 0.0)}
+    }]
+    write_table [file join $directory tracking.dat] \
+        {time vout vref il iload psupply lx pvdd pgnd vss pgate ngate pdrive ndrive} \
+        [list $times $vout $vref $il $iload $psupply $lx {*}[lrange [stress_columns $times $lx] 0 1] \
+            $vss {*}[lrange [stress_columns $times $lx] 2 end]]
 }
 
-proc write_switching {directory frequency stop} {
+proc write_switching {directory frequency stop {vout_level 1.6}} {
     lassign [square_wave 0.2e-6 [expr {1.0 / $frequency}] 0.5 3.3 $stop] times vlx
     set period [expr {1.0 / $frequency}]
     set il [lmap time $times {
@@ -337,7 +409,14 @@ proc write_switching {directory frequency stop} {
         expr {0.02 + 0.05 * ($phase < 0.5 ? 2 * $phase : 2 - 2 * $phase)}
     }]
     set vdd [lmap time $times {expr {3.3}}]
-    write_table [file join $directory switching.dat] {time vlx il vdd} [list $times $vlx $il $vdd]
+    set vout [lmap time $times {
+        expr {$time > 1e-6 && $time < 2e-6 ? $vout_level + 0.05 : $vout_level}
+    }]
+    set vss [lmap time $times {expr {$time > 5e-6 && $time < 5.5e-6 ? 0.015 : 0.0}}]
+    lassign [stress_columns $times $vlx] pvdd pgnd pgate ngate pdrive ndrive
+    write_table [file join $directory switching.dat] \
+        {time vlx il vdd vout lx pvdd pgnd vss pgate ngate pdrive ndrive} \
+        [list $times $vlx $il $vdd $vout $vlx $pvdd $pgnd $vss $pgate $ngate $pdrive $ndrive]
 }
 
 test post-tracking {tracking figures of a known run} -setup {
@@ -350,8 +429,11 @@ test post-tracking {tracking figures of a known run} -setup {
         [match_near {70.0 0.01} [dict get $figures efficiency_pct]] \
         [match_near {90.0 0.01} [dict get $figures buck_share_pct]] \
         [match_near {90.0 0.01} [dict get $figures buck_power_share_pct]] \
-        [match_near {41.0 0.05} [dict get $figures delay_ns]]
-} -result {0 {error_mv efficiency_pct buck_share_pct buck_power_share_pct delay_ns} 1 1 1 1 1}
+        [match_near {41.0 0.05} [dict get $figures delay_ns]] \
+        [dict get $figures stress_v] [dict get $figures stress_vds_v] \
+        [dict get $figures stress_vgs_v] [dict get $figures stress_vgd_v] \
+        [dict get $figures vss_bounce_mv] [dict get $figures powerup_overshoot_mv]
+} -result {0 {error_mv efficiency_pct buck_share_pct buck_power_share_pct delay_ns stress_v stress_vds_v stress_vgs_v stress_vgd_v vss_bounce_mv powerup_overshoot_mv} 1 1 1 1 1 4.0000 3.9000 3.3000 4.0000 20.000 120.00}
 
 test post-switching {switching figures of a known run} -setup {
     write_switching $work 1.3e6 9e-6
@@ -359,21 +441,50 @@ test post-switching {switching figures of a known run} -setup {
     lassign [run_post switching_post.tcl $work] status output
     set figures [dict create {*}[string map {" = " " "} [join [figure_lines $output] " "]]]
     list $status [dict keys $figures] [match_near {1.3 1e-4} [dict get $figures fsw_mhz]] \
-        [match_near {50.0 0.3} [dict get $figures ripple_ma]] [dict get $figures edges]
-} -result {0 {fsw_mhz ripple_ma edges} 1 1 7}
+        [match_near {50.0 0.3} [dict get $figures ripple_ma]] [dict get $figures edges] \
+        [dict get $figures vout_v] [dict get $figures stress_v] [dict get $figures vss_bounce_mv] \
+        [dict get $figures powerup_overshoot_mv]
+} -result {0 {fsw_mhz vout_v ripple_ma edges stress_v stress_vds_v stress_vgs_v stress_vgd_v vss_bounce_mv powerup_overshoot_mv} 1 1 6 1.6000 3.4000 15.000 50.00}
 
-test post-switching-flat {an LX that never switches prints failing figures} -setup {
-    set times [uneven_times 0.0 9e-6 5e-9]
-    set zeros [lmap time $times {expr {0.0}}]
-    write_table [file join $work switching.dat] {time vlx il vdd} \
-        [list $times $zeros $zeros [lmap time $times {expr {3.3}}]]
+test post-switching-off-target {an output 40 mV off 1.6 V prints no frequency} -setup {
+    write_switching $work 1.3e6 10e-6 1.56
 } -body {
     lassign [run_post switching_post.tcl $work] status output
-    list $status [figure_lines $output]
-} -result {0 {{fsw_mhz = 0.0000} {ripple_ma = -1.000} {edges = 0}}}
+    set figures [dict create {*}[string map {" = " " "} [join [figure_lines $output] " "]]]
+    list $status [dict get $figures fsw_mhz] [dict get $figures vout_v] [dict get $figures edges]
+} -result {0 0.0000 1.5600 8}
+
+test post-switching-above-target {an output 40 mV above 1.6 V prints no frequency either} -setup {
+    write_switching $work 1.3e6 10e-6 1.64
+} -body {
+    lassign [run_post switching_post.tcl $work] status output
+    set figures [dict create {*}[string map {" = " " "} [join [figure_lines $output] " "]]]
+    list $status [dict get $figures fsw_mhz] [dict get $figures vout_v]
+} -result {0 0.0000 1.6400}
+
+test post-switching-inside-tolerance {an output 20 mV off keeps its frequency} -setup {
+    write_switching $work 1.3e6 10e-6 1.58
+} -body {
+    lassign [run_post switching_post.tcl $work] status output
+    set figures [dict create {*}[string map {" = " " "} [join [figure_lines $output] " "]]]
+    list $status [match_near {1.3 1e-4} [dict get $figures fsw_mhz]]
+} -result {0 1}
+
+test post-switching-flat {an LX that never switches prints failing figures} -setup {
+    set times [uneven_times 0.0 10.2e-6 5e-9]
+    set zeros [lmap time $times {expr {0.0}}]
+    set supply [lmap time $times {expr {3.3}}]
+    set output [lmap time $times {expr {1.6}}]
+    write_table [file join $work switching.dat] \
+        {time vlx il vdd vout lx pvdd pgnd vss pgate ngate pdrive ndrive} \
+        [list $times $zeros $zeros $supply $output $zeros $supply $zeros $zeros $zeros $zeros $zeros $zeros]
+} -body {
+    lassign [run_post switching_post.tcl $work] status output
+    lrange [list $status {*}[figure_lines $output]] 0 4
+} -result {0 {fsw_mhz = 0.0000} {vout_v = 1.6000} {ripple_ma = -1.000} {edges = 0}}
 
 test post-switching-short {a window shorter than 5 us fails} -setup {
-    write_switching $work 1.3e6 7.5e-6
+    write_switching $work 1.3e6 8.5e-6
 } -body {
     lassign [run_post switching_post.tcl $work] status output
     list $status [figure_lines $output]

@@ -343,3 +343,64 @@ proc measure::ripple {times values edges} {
     }
     return [expr {$total / ([llength $edges] - 1)}]
 }
+
+# PEAKS AND STRESS
+
+# Largest value inside the window, edges interpolated
+proc measure::peak {times values t1 t2} {
+    check_window $times $t1 $t2
+    set peak [expr {max([value_at $times $values $t1], [value_at $times $values $t2])}]
+    foreach time $times value $values {
+        if {$time > $t1 && $time < $t2 && $value > $peak} {
+            set peak $value
+        }
+    }
+    return $peak
+}
+
+# Largest magnitude inside the window
+proc measure::peak_magnitude {times values t1 t2} {
+    set magnitudes [lmap value $values {expr {abs($value)}}]
+    return [peak $times $magnitudes $t1 $t2]
+}
+
+# Largest |a - b| over every sample
+proc measure::largest_difference {a b} {
+    if {[llength $a] != [llength $b] || [llength $a] == 0} {
+        error "largest_difference needs two columns of one length, got [llength $a] and [llength $b]"
+    }
+    set largest 0.0
+    foreach x $a y $b {
+        set largest [expr {max($largest, abs($x - $y))}]
+    }
+    return $largest
+}
+
+# Worst of several terminal pairs, each a list of two column names
+proc measure::worst_pair {columns pairs} {
+    set worst 0.0
+    foreach pair $pairs {
+        lassign $pair first second
+        set worst [expr {max($worst, [largest_difference [dict get $columns $first] [dict get $columns $second]])}]
+    }
+    return $worst
+}
+
+# Switch and driver stress from node voltages
+# Columns: pvdd pgnd lx pgate ngate pdrive ndrive, the last two being the inputs of
+# the last drivers. Returns the largest |VDS|, |VGS| and |VGD|.
+proc measure::switch_stress {columns} {
+    set drain_source {
+        {pvdd lx} {lx pgnd} {pvdd pgnd}
+        {pvdd pgate} {pgate pgnd} {pvdd ngate} {ngate pgnd}
+    }
+    set gate_source {
+        {pgate pvdd} {ngate pgnd}
+        {pdrive pvdd} {pdrive pgnd} {ndrive pvdd} {ndrive pgnd}
+    }
+    set gate_drain {
+        {pgate lx} {ngate lx} {pdrive pgate} {ndrive ngate}
+    }
+    return [list [worst_pair $columns $drain_source] [worst_pair $columns $gate_source] \
+        [worst_pair $columns $gate_drain]]
+}
