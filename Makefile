@@ -3,7 +3,7 @@ CONFIG := signoff/leotrack.toml
 CORE_CONFIG := signoff/leotrack_core.toml
 CONFIGS := $(CONFIG) $(CORE_CONFIG)
 BENCHES := tracking switching quiescent hysteresis offset loop comp_delay power
-KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # CROSSED CORNERS
 # Each block's shortest bench once at the crossings beyond the locked corners. The
@@ -22,8 +22,10 @@ startup:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --at ramp=1u,1m
 
 layout:
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
+	$(KLAYOUT) -r layout/core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/core_png.py
 
 unit:
 	tclsh tests/all.tcl

@@ -4,6 +4,8 @@ comp_delay: hyst_comp threshold-to-LX delay on 0.04 and 0.015 mV/ns input ramps
 Xbias ib_amp ib_comp vdd 0 bias
 Xcomp sp sn ib_comp sw sw_lv vdd vddlv 0 hyst_comp
 Xpower sw buck_en lx vout vdd 0 power_stage
+* A configuration that does not list the power stage takes its schematic from here.
+.include $ROOT/circuits/power_stage.spice
 
 * SUPPLIES
 * Both supplies ramp up over 1 us at the start of each run, as in the hysteresis
@@ -57,12 +59,12 @@ set vup = 1
 set vdn = -1
 tran 20n 56u 0 5n
 let vdiff = v(sp) - v(sn)
-meas tran sw_start find v(sw) at=6u
-meas tran sw_peak find v(sw) at=30u
-meas tran sw_end find v(sw) at=55u
+meas tran sw_start find v(sw) at=6u > /dev/null
+meas tran sw_peak find v(sw) at=30u > /dev/null
+meas tran sw_end find v(sw) at=55u > /dev/null
 if sw_start < $half and sw_peak > $half and sw_end < $half
-  meas tran vup find vdiff when v(sw)=$half rise=1 td=6u
-  meas tran vdn find vdiff when v(sw)=$half fall=1 td=30u
+  meas tran vup find vdiff when v(sw)=$half rise=1 td=6u > /dev/null
+  meas tran vdn find vdiff when v(sw)=$half fall=1 td=30u > /dev/null
   set vup = "$&vup"
   set vdn = "$&vdn"
 end
@@ -167,12 +169,12 @@ let il_ma = i(L1) * 1e3
 * STATIC THRESHOLDS
 set vup = 1
 set vdn = -1
-meas tran sw_start find v(sw) at=$t_up_start
-meas tran sw_peak find v(sw) at=$t_dn_start
-meas tran sw_end find v(sw) at=$t_fine_end
+meas tran sw_start find v(sw) at=$t_up_start > /dev/null
+meas tran sw_peak find v(sw) at=$t_dn_start > /dev/null
+meas tran sw_end find v(sw) at=$t_fine_end > /dev/null
 if sw_start < $half and sw_peak > $half and sw_end < $half
-  meas tran vup find vdiff when v(sw)=$half rise=1 td=$t_up_start
-  meas tran vdn find vdiff when v(sw)=$half fall=1 td=$t_dn_start
+  meas tran vup find vdiff when v(sw)=$half rise=1 td=$t_up_start > /dev/null
+  meas tran vdn find vdiff when v(sw)=$half fall=1 td=$t_dn_start > /dev/null
   set vup = "$&vup"
   set vdn = "$&vdn"
 end
@@ -187,36 +189,36 @@ let d_slow_fall = $fail_ns
 let d_slow_rise = $fail_ns
 let il_rise_ma = -1000
 
-meas tran tx when vdiff=$vdn fall=1 td=$t_fall1
-meas tran lx_at find v(lx) at=$&tx
-meas tran lxmin min v(lx) from=$&tx to=$t_turn1
+meas tran tx when vdiff=$vdn fall=1 td=$t_fall1 > /dev/null
+meas tran lx_at find v(lx) at=$&tx > /dev/null
+meas tran lxmin min v(lx) from=$&tx to=$t_turn1 > /dev/null
 if lx_at > $half and lxmin < $half
-  meas tran ty when v(lx)=$half fall=1 td=$&tx
+  meas tran ty when v(lx)=$half fall=1 td=$&tx > /dev/null
   let d_fast_fall = (ty - tx) * 1e9
 end
-meas tran tx when vdiff=$vup rise=1 td=$t_rise1
-meas tran lx_at find v(lx) at=$&tx
-meas tran lxmax max v(lx) from=$&tx to=$t_end1
+meas tran tx when vdiff=$vup rise=1 td=$t_rise1 > /dev/null
+meas tran lx_at find v(lx) at=$&tx > /dev/null
+meas tran lxmax max v(lx) from=$&tx to=$t_end1 > /dev/null
 if lx_at < $half and lxmax > $half
-  meas tran ty when v(lx)=$half rise=1 td=$&tx
+  meas tran ty when v(lx)=$half rise=1 td=$&tx > /dev/null
   let d_fast_rise = (ty - tx) * 1e9
-  meas tran il_fast find il_ma at=$&ty
+  meas tran il_fast find il_ma at=$&ty > /dev/null
   let il_rise_ma = il_fast
 end
-meas tran tx when vdiff=$vdn fall=1 td=$t_fall2
-meas tran lx_at find v(lx) at=$&tx
-meas tran lxmin min v(lx) from=$&tx to=$t_turn2
+meas tran tx when vdiff=$vdn fall=1 td=$t_fall2 > /dev/null
+meas tran lx_at find v(lx) at=$&tx > /dev/null
+meas tran lxmin min v(lx) from=$&tx to=$t_turn2 > /dev/null
 if lx_at > $half and lxmin < $half
-  meas tran ty when v(lx)=$half fall=1 td=$&tx
+  meas tran ty when v(lx)=$half fall=1 td=$&tx > /dev/null
   let d_slow_fall = (ty - tx) * 1e9
 end
-meas tran tx when vdiff=$vup rise=1 td=$t_rise2
-meas tran lx_at find v(lx) at=$&tx
-meas tran lxmax max v(lx) from=$&tx to=$t_stop
+meas tran tx when vdiff=$vup rise=1 td=$t_rise2 > /dev/null
+meas tran lx_at find v(lx) at=$&tx > /dev/null
+meas tran lxmax max v(lx) from=$&tx to=$t_stop > /dev/null
 if lx_at < $half and lxmax > $half
-  meas tran ty when v(lx)=$half rise=1 td=$&tx
+  meas tran ty when v(lx)=$half rise=1 td=$&tx > /dev/null
   let d_slow_rise = (ty - tx) * 1e9
-  meas tran il_slow find il_ma at=$&ty
+  meas tran il_slow find il_ma at=$&ty > /dev/null
   if il_slow < il_rise_ma
     let il_rise_ma = il_slow
   end

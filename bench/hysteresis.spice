@@ -4,6 +4,8 @@ hysteresis: hyst_comp window and centre on a slow differential triangle
 Xbias ib_amp ib_comp vdd 0 bias
 Xcomp sp sn ib_comp sw sw_lv vdd vddlv 0 hyst_comp
 Xpower sw buck_en lx vout vdd 0 power_stage
+* A configuration that does not list the power stage takes its schematic from here.
+.include $ROOT/circuits/power_stage.spice
 
 * SUPPLIES
 * Both supplies ramp up over 1 us. The operating point of the whole chain with

@@ -2,11 +2,13 @@ loop: lin_amp loop gain by Middlebrook double injection at the feedback tap, ful
 
 * DEVICE UNDER TEST
 Xbias ib_amp ib_comp vdd 0 bias
-Xamp vref vout gp gn ib_amp vdd 0 lin_amp
+Xamp vref vout gp gn ib_amp vdd_amp 0 lin_amp
 Xpower sw buck_en lx vout vdd 0 power_stage
 
 * SUPPLY
+* Vsupply_amp measures the amplifier's own supply current.
 Vdd vdd 0 {vdd}
+Vsupply_amp vdd vdd_amp 0
 
 * REFERENCE AND PINS
 Vref ref_src 0 0.8
@@ -99,8 +101,8 @@ while index < points
   echo "loop point $&index: reference $&ref V, i_lin $&ilin_ma mA, PA $&pa, buck $&buck"
 
 * FAILING VALUES
-* They stand unless every analysis of the point makes its own plot and the output holds
-* within 50 mV of twice the reference.
+* They stand unless every analysis of the point makes its own plot and the amplifier is
+* alive and regulating, which the regulation check below decides.
   set pm_text = -180
   set gm_text = -100
   set z1p5_text = 1000
@@ -111,8 +113,20 @@ while index < points
   set op_plot = $curplot
   strcmp op_same $op_plot const
   if $op_same ne 0
+
+* REGULATION CHECK
+* At the i_lin = 0 points the forced coil current alone puts twice the reference on the
+* 50 ohm PA, so the output voltage cannot show a dead amplifier there. The amplifier's own
+* supply current, less the current it sources into the output, must therefore lie in its
+* biased range of 0.6 to 6 mA, and each output gate must sit 0.3 V or more inside the supply.
     let vout_error = abs(v(vout) - 2*ref)
-    if vout_error lt 0.05
+    let isource = pa*2*ref/50 - iind
+    let isource = isource*(isource gt 0)
+    let bias_ma = (i(vsupply_amp) - isource)*1e3
+    let room_p = v(vdd) - v(gp)
+    let room_n = v(gn)
+    echo "amplifier bias $&bias_ma mA, gate room $&room_p V (GP) and $&room_n V (GN), output error $&vout_error V"
+    if vout_error lt 0.05 and bias_ma gt 0.6 and bias_ma lt 6 and room_p gt 0.3 and room_n gt 0.3
 
 * VOLTAGE INJECTION
       alter Vinj acmag = 1
@@ -138,6 +152,7 @@ while index < points
 * MARGINS
 * Every unity crossing and every -180 degree crossing counts, and the worst one is printed.
 * If the phase never reaches -180 degrees, the margin at 2 GHz stands as a lower bound.
+* A loop gain below 20 dB at 10 kHz means the amplifier has no gain, and the point fails.
           let mag = abs(t)
           let phase = cph(t)*180/pi
           let n = length(mag)
@@ -154,7 +169,7 @@ while index < points
           if gm > 999
             let gm = -20*log10(mag[n-1])
           end
-          if pm < 999 and abs(phase[0]) < 90
+          if pm < 999 and abs(phase[0]) < 90 and mag[0] > 10
             set pm_text = "$&pm"
             set gm_text = "$&gm"
           end

@@ -22,11 +22,11 @@ Vdd_loads vdd_loads 0 pwl 0 {zero_state*vdd} {ramp} {vdd}
 * the supply stands for the gates of the consumer's mirrors. The 0 V sources
 * read the output currents.
 Xamp_diode amp_d amp_d vdd_loads vdd_loads sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xamp_gates vdd_loads amp_d vdd_loads vdd_loads sg13_hv_pmos w=240u l=2u as=81.6p ad=81.6p ps=480.7u pd=480.7u
+Xamp_gates vdd_loads amp_d vdd_loads vdd_loads sg13_hv_pmos w=430u l=2u ng=43 as=84.9p ad=81.7p ps=468.5u pd=446.3u
 Vsense_amp amp_d ib_amp 0
 Xcomp_diode1 comp_d comp_d vdd_loads vdd_loads sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xcomp_diode2 comp_d comp_d vdd_loads vdd_loads sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Xcomp_gates vdd_loads comp_d vdd_loads vdd_loads sg13_hv_pmos w=41u l=4u as=13.9p ad=13.9p ps=82.7u pd=82.7u
+Xcomp_gates vdd_loads comp_d vdd_loads vdd_loads sg13_hv_pmos w=40u l=4u ng=5 as=8.96p ad=6.08p ps=53.4u pd=32.8u
 Vsense_comp comp_d ib_comp 0
 Xcw_amp ib_amp 0 cparasitic c=100f
 Xcw_comp ib_comp 0 cparasitic c=100f

@@ -2,7 +2,7 @@
 
 * BIAS MIRRORS
 XMBIAS IB_AMP IB_AMP VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 20 uA reference, long for matching
-XMTAIL TAIL IB_AMP VDD VDD sg13_hv_pmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u   ; 20 fingers, 400 uA tail
+XMTAIL TAIL IB_AMP VDD VDD sg13_hv_pmos w=400u l=2u ng=40 as=79p ad=76p ps=435.8u pd=415.2u   ; 40 fingers, 800 uA tail for gm1
 XMBN BIAS_N IB_AMP VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 20 uA into the sink diode
 XMBND BIAS_N BIAS_N VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; two fingers of the folded sinks, long for matching
 XMBCN CASC_N IB_AMP VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 20 uA into the cascode diode
@@ -12,12 +12,12 @@ XMBCPD CASC_P CASC_P VDD VDD sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u p
 
 * INPUT PAIR
 * The feedback gate is reached through XRLINK, where the loop testbench breaks the loop.
-XMINP FOLD_R VREF TAIL VDD sg13_hv_pmos w=2400u l=0.8u ng=120 as=462p ad=456p ps=2486u pd=2446u   ; weak inversion at 200 uA, and 0.8 um keeps the 3 nm length spread below 0.5 mV
-XMINN FOLD_L FB_GATE TAIL VDD sg13_hv_pmos w=2400u l=0.8u ng=120 as=462p ad=456p ps=2486u pd=2446u   ; matched to XMINP
+XMINP FOLD_R VREF TAIL VDD sg13_hv_pmos w=2400u l=0.8u ng=240 as=459p ad=456p ps=2511.8u pd=2491.2u   ; near weak inversion at 400 uA, and 0.8 um keeps the 3 nm length spread below 0.5 mV
+XMINN FOLD_L FB_GATE TAIL VDD sg13_hv_pmos w=2400u l=0.8u ng=240 as=459p ad=456p ps=2511.8u pd=2491.2u   ; matched to XMINP
 
 * FOLDED CASCODE SUMMING STAGE
-XMSINKL FOLD_L BIAS_N VSS VSS sg13_hv_nmos w=120u l=2u ng=30 as=24p ad=22.8p ps=140u pd=131.4u   ; 15 times XMBND, 300 uA, 100 uA left for the branch
-XMSINKR FOLD_R BIAS_N VSS VSS sg13_hv_nmos w=120u l=2u ng=30 as=24p ad=22.8p ps=140u pd=131.4u   ; matched to XMSINKL
+XMSINKL FOLD_L BIAS_N VSS VSS sg13_hv_nmos w=200u l=2u ng=50 as=39.2p ad=38p ps=227.6u pd=219u   ; 25 times XMBND, 500 uA, 100 uA left for the branch
+XMSINKR FOLD_R BIAS_N VSS VSS sg13_hv_nmos w=200u l=2u ng=50 as=39.2p ad=38p ps=227.6u pd=219u   ; matched to XMSINKL
 XMCASNL MIRROR_G CASC_N FOLD_L VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; low-impedance folded node
 XMCASNR GN CASC_N FOLD_R VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; matched to XMCASNL
 XMMIRL MIRROR_L MIRROR_G VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; wide-swing mirror, 100 uA
@@ -29,25 +29,33 @@ XMCASPR GP CASC_P MIRROR_R VDD sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.8p ps
 * Floating pair between GP and GN. Each translinear loop sets the idle current of its output device.
 XMABP GN AB_P GP VDD sg13_hv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 2.5 times XMABPD
 XMABN GP AB_N GN VSS sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 2.5 times XMABND
-XMABPR AB_P_MID AB_P_MID VDD VDD sg13_hv_pmos w=48u l=0.4u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u   ; 12 fingers of the MP finger
+XMABPR AB_P_MID AB_P_MID VDD VDD sg13_hv_pmos w=32u l=0.4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u   ; 8 fingers of the MP finger
 XMABPD AB_P AB_P AB_P_MID VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; loop diode, its Vgs is copied by XMABP
 XMABPS AB_P BIAS_N VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; 20 uA through the pMOS loop
 XMABNS AB_N IB_AMP VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 20 uA through the nMOS loop
 XMABND AB_N AB_N AB_N_MID VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; loop diode, its Vgs is copied by XMABN
-XMABNR AB_N_MID AB_N_MID VSS VSS sg13_hv_nmos w=24u l=0.45u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u   ; 12 fingers of the MN finger
+XMABNR AB_N_MID AB_N_MID VSS VSS sg13_hv_nmos w=16u l=0.45u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u   ; 8 fingers of the MN finger
 
 * OUTPUT PAIR
 * One instance each, because replica_sense copies a single finger at 1:500.
-* Idle current is about 1.4 mA at 20 uA in each loop, set by the 12:500 finger ratio to XMABPR and XMABNR.
+* Idle current is about 2.1 mA at 20 uA in each loop, set by the 8:500 finger ratio to XMABPR and XMABNR.
 XMP VOUT GP VDD VDD sg13_hv_pmos w=2000u l=0.4u ng=500 as=381.2p ad=380p ps=2199u pd=2190u   ; 4 um fingers, sources 50 mA at 0.6 V drop at the slow corner
 XMN VOUT GN VSS VSS sg13_hv_nmos w=1000u l=0.45u ng=500 as=190.6p ad=190p ps=1195u pd=1190u   ; 2 um fingers, sinks 50 mA at 0.8 V at the slow corner
 
 * COMPENSATION
-* Cascoded Miller capacitors feed the cascode sources, so L_eff goes with C1 alone and not with C1 + Cc.
-* XCMILP is a plain Miller part on GP that damps the pMOS inner loop at 50 mA sourcing.
-XCCASP MIRROR_R VOUT cap_cmim w=89.4u l=89.4u   ; 12 pF
-XCMILP GP VOUT cap_cmim w=36.5u l=36.5u   ; 2 pF
-XCCASN FOLD_R VOUT cap_cmim w=63.2u l=63.2u   ; 6 pF
+* Cascoded Miller capacitors feed the cascode sources, so L_eff goes with the gate node's own
+* capacitance and not with Cc. Every capacitor on GP or GN adds to L_eff, so the gate nodes carry
+* only a 0.5 pF Miller part on GN, which damps the nMOS inner loop at 50 mA sinking.
+* MIM parts are at most 6 pF each, below the PCell's 8 pF.
+* A 5 V/us output edge draws 75 uA through XCCASP against a branch current of about 60 uA at
+* slow_cold. Any larger and the first stage slews on the rising envelope (18 pF doubled the
+* tracking error at slow_cold), any smaller and the gain margin while sourcing falls to 11 dB.
+XCCASP1 MIRROR_R VOUT cap_cmim w=57.7u l=57.7u   ; 15 pF in three, holds the crossover with the larger gm1
+XCCASP2 MIRROR_R VOUT cap_cmim w=57.7u l=57.7u
+XCCASP3 MIRROR_R VOUT cap_cmim w=57.7u l=57.7u
+XCCASN1 FOLD_R VOUT cap_cmim w=50u l=50u   ; 7.5 pF in two
+XCCASN2 FOLD_R VOUT cap_cmim w=50u l=50u
+XCMILN GN VOUT cap_cmim w=18.3u l=18.3u   ; 0.5 pF
 
 * FEEDBACK DIVIDER
 XRTOP VOUT FB VSS rppd w=2u l=153.8u b=0   ; 20 kohm, 40 uA at 1.6 V

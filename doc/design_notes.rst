@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first transistor-level cut, with its cause and its fix.
-Figures are from the schematic, at the typical corner unless another is named.
+Each entry is a design failure met while building the modulator, with its cause and its fix.
+Figures are from the schematic at the typical corner unless another corner or the extracted layout is named.
 
 Linear stage
 ------------
@@ -94,6 +94,22 @@ Start-up bench blind to a dead start-up branch
    The bench adds a run from the zero-current state.
    That run first also preset the start-up node itself, which started the core whatever the start-up branch did, and a pull-up with its gate on VDD still settled in 4.4 us.
    The start-up node is now left free, and the same fault prints settle_us = 1000.
+
+Comparator falling trip after the wire loads left the cell
+   The drawn comparator gets its capacitance from extraction, so its three estimated wire loads were taken out of the schematic.
+   With only that change the falling trip on the slow ramp at slow_cold went from 22.1 to 36.0 ns, and with the sinks stacked and the pair split into units it reached 48.6 ns, still inside 70 ns.
+   The 20 fF on the steering node probably helped the steered current change sides, but this was not proven.
+   On the extracted netlist the falling trip is 35.7 to 37 ns, with 14 fF of wiring on that node.
+
+Comparator delay of the first drawn core
+   The first layout gave 53.6 ns on the fast ramp at slow_cold once extracted, against 40 ns.
+   The cascodes sat at the far end of the row from the loads and the input pair's row was 150 um wide, so the output nodes O1 and O2 carried 37 to 47 fF and the folding nodes 51 to 55 fF.
+   The cascodes now sit beside the sinks and under the loads, the pair has 10 um fingers (a row of about 95 um) and the tracks run at 1.0 um pitch.
+   O1 and O2 fell to 25 fF and the folding nodes to 45 fF, and the extracted delay is 36.6 ns at slow_cold and 38.1 ns at slow.
+
+Sense bench vectors lost at the next operating point
+   Vectors made with ``let`` after an ``op`` were gone after the following ``op``, so the gain ratio read an unavailable vector.
+   Every vector of the sense bench is now made before the first analysis.
 
 Whole modulator
 ---------------

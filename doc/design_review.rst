@@ -137,8 +137,8 @@ Cases from the second reading
    * - C2
      - Hysteresis and tracking simulate the schematic even once the core is drawn, so a slower or narrower extracted comparator would pass unseen.
      - serious
-     - Not built yet. The drawn core gets a configuration of kind analog that runs the hysteresis row on its extracted netlist, and tracking includes the same extracted core and fails without it.
-     - Pending ``core_layout``.
+     - The core is drawn by ``layout/core.py``. ``signoff/leotrack.toml`` gives the three cells their layout, so the hysteresis row (30 samples at four corners) and the tracking rows simulate the extracted core, and a missing layout fails every run that needs it. ``signoff/leotrack_core.toml`` (kind analog) checks DRC and LVS of the three cells.
+     - Rows ``hysteresis``, ``tracking_error``, ``hysteresis_drawn`` and ``startup_drawn``; planted fault ``layout_cascode_track`` fails LVS.
    * - C3
      - "Counts SW_LV edges" does not say which edges, so bounds set for one edge per cycle can be wrong by a factor of two, and a slow clock can miss edges.
      - serious
@@ -149,3 +149,68 @@ Cases from the second reading
      - serious
      - A 2 kohm rppd with a transmission gate from LX to VOUT is on while BUCK_EN is low. The loop bench includes the real power stage, sweeps at 1000 points a decade (steps of 0.23%, finer than the notch), and reports the worst crossing.
      - Row ``phase_margin`` and ``gain_margin``, BUCK_EN-low points. Without the damping switch the gain margin at those points fell to about 5.5 dB, so the bench does see the resonance.
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was read as a designer reads it at a review (every netlist and bench, the waveforms of the tracking and switching runs, and the kit's ratings), and its cases were rerun on scratch copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At the fast corner LX fell to -1.24 V at each falling edge and, with the current reversed, rose to 4.91 V, so the pMOS switch saw 5.07 V drain to source and 4.99 V gate to drain. The switches and last drivers were at 0.45 and 0.4 um, below the lengths for which the kit rates VGS. No bench looked at it.
+     - serious
+     - @F1_FIX@
+     - ``switching``, ``tracking`` and ``power`` print ``stress_v`` with its parts ``stress_vds_v``, ``stress_vgs_v`` and ``stress_vgd_v``, held at 4.0 V by the project rows ``switch_stress_switching``, ``switch_stress_tracking`` and ``switch_stress_power`` at every corner; unit tests ``stress-1`` to ``stress-3`` in ``tests/measure.test``.
+   * - F2
+     - With 1 nH and 50 mohm in series with the supplies, the chip rail swung from 2.14 to 4.63 V and VSS bounced by +0.87/-0.70 V at the fast corner, because the switch drivers and the analog blocks shared one unbypassed VDD and VSS.
+     - serious
+     - @F2_FIX@
+     - ``tracking``, ``switching`` and ``power`` reach every supply and ground pin through 1 nH and 50 mohm. ``tracking`` and ``switching`` print ``vss_bounce_mv``, held at 10 mV by ``vss_bounce_tracking`` and ``vss_bounce_switching``; ``power`` prints ``pvdd_bounce_v``.
+   * - F3
+     - With the VREF_DC path removed from test_mux, switching still passed, because both reference inputs sat at 0.8 V and no row held the output voltage.
+     - serious
+     - The switching bench selects VREF_DC at 0.8 V with VREF_IN at 0.5 V, and prints fsw = 0 unless the mean output lies within 30 mV of 1.6 V.
+     - Row ``switching_frequency``; planted fault ``mux_dc_path`` (the DC path wired to VREF_IN) fails it (1.0 V out, fsw 0 at tt); unit tests ``post-switching-off-target``, ``post-switching-above-target`` and ``post-switching-inside-tolerance``.
+   * - F4
+     - Devices outside the model card's range: 16 um sinks and an 80 um start-up pull-up, a 200 um single-finger input pair in the comparator, 20 um fingers in the amplifier's input pair and 25 um fingers in the switches.
+     - serious
+     - @F4_FIX@
+     - Every row rerun at the four corners; the drawn core's LVS compares the same fingers and stacks.
+   * - F5
+     - Tracking, switching, offset, quiescent and loop reached their operating points only by ngspice's transient fallback, and the loop bench's regulation check passed a dead amplifier at the i_lin = 0 points.
+     - serious
+     - @F5_FIX@
+     - ``tracking``, ``switching`` and ``quiescent`` start from zero and print ``powerup_overshoot_mv``; @F5_COVER@
+   * - m9
+     - The replica copies the output finger at 0.91 to 1.47 times at the slow corner, because its drain sits near ground.
+     - minor
+     - The model takes its sense gain from a bench, not from 1:500.
+     - ``sense`` bench of the drawn core prints ``gain_ratio``; the model is pending.
+   * - m10
+     - The class-AB idle current spreads from 0.76 mA (slow_cold) to 2.40 mA (fast).
+     - minor
+     - The spread is stated in the README; L_eff is worst where it is lowest.
+     - @M10_COVER@
+   * - m11
+     - No sampled bench held replica_sense, so its matching never met a mismatch sample.
+     - minor
+     - The drawn core's configuration samples it.
+     - @M11_COVER@
+   * - m12
+     - ``bench/startup_post.tcl`` carried its own copy of the table reader.
+     - minor
+     - It reads through ``measure::read_data`` now.
+     - ``tests/startup_post.test`` (missing, garbled and short-row files still fail).
+   * - m13
+     - output_inductance missed at every corner after two attempts.
+     - minor
+     - @M13_FIX@
+     - ``loop`` prints ``leff_nh``; @M13_COVER@
