@@ -41,7 +41,7 @@ Xcount sw_buf sw_lv vddlv_c vss_c sg13g2_buf_1
 
 .save v(vout) v(lx) v(vdd) i(vml)
 .save v(pvdd_c) v(pgnd_c) v(vss_c) v(xdut.xpower.pgate) v(xdut.xpower.ngate)
-.save v(xdut.xpower.p_drive2) v(xdut.xpower.n_drive2)
+.save v(xdut.xpower.pgate_drive) v(xdut.xpower.ngate_drive)
 .tran 0.5n 10u 0 2n
 
 .control
@@ -57,8 +57,8 @@ let pgnd = v(pgnd_c)
 let vss = v(vss_c)
 let pgate = v(xdut.xpower.pgate)
 let ngate = v(xdut.xpower.ngate)
-let pdrive = v(xdut.xpower.p_drive2)
-let ndrive = v(xdut.xpower.n_drive2)
+let pdrive = v(xdut.xpower.pgate_drive)
+let ndrive = v(xdut.xpower.ngate_drive)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

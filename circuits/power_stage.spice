@@ -10,38 +10,48 @@ XMEBP enable en_bar PVDD PVDD sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.6
 
 * P SWITCH GATING
 * p_on = NOR(sw_bar, en_bar, n_still_on)
-XMGP1 nor_mid1 en_bar PVDD PVDD sg13_hv_pmos w=24u l=0.4u as=8.16p ad=8.16p ps=48.68u pd=48.68u   ; three in series drive the 90 fF first stage
-XMGP2 nor_mid2 n_still_on nor_mid1 PVDD sg13_hv_pmos w=24u l=0.4u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XMGP3 p_on sw_bar nor_mid2 PVDD sg13_hv_pmos w=24u l=0.4u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XMGP1 nor_mid1 en_bar PVDD PVDD sg13_hv_pmos w=24u l=0.4u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u   ; three in series drive the first driver stage
+XMGP2 nor_mid2 n_still_on nor_mid1 PVDD sg13_hv_pmos w=24u l=0.4u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+XMGP3 p_on sw_bar nor_mid2 PVDD sg13_hv_pmos w=24u l=0.4u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 XMGN1 p_on en_bar PGND PGND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; parallel, one alone turns the switch off
 XMGN2 p_on n_still_on PGND PGND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMGN3 p_on sw_bar PGND PGND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * P SWITCH DRIVER
-XMPD1N p_drive1 p_on PGND PGND sg13_hv_nmos w=14u l=0.45u as=4.76p ad=4.76p ps=28.68u pd=28.68u   ; fan-out 5 from here to the 11 pF gate
-XMPD1P p_drive1 p_on PVDD PVDD sg13_hv_pmos w=34u l=0.4u as=11.56p ad=11.56p ps=68.68u pd=68.68u
-XMPD2N p_drive2 p_drive1 PGND PGND sg13_hv_nmos w=68u l=0.45u ng=2 as=23.12p ad=12.92p ps=137.4u pd=68.76u
-XMPD2P p_drive2 p_drive1 PVDD PVDD sg13_hv_pmos w=170u l=0.4u ng=4 as=45.05p ad=32.3p ps=257.1u pd=171.5u
-XMPD3N pgate p_drive2 PGND PGND sg13_hv_nmos w=340u l=0.45u ng=8 as=77.35p ad=64.6p ps=428.6u pd=343u   ; holds pgate against the LX edge through Cgd
-XMPD3P pgate p_drive2 PVDD PVDD sg13_hv_pmos w=850u l=0.4u ng=20 as=174.2p ad=161.5p ps=943.2u pd=857.6u
+XMPD1N p_drive1 p_on PGND PGND sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMPD1P p_drive1 p_on PVDD PVDD sg13_hv_pmos w=30u l=0.4u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+* pgate_drive = NAND(p_drive1, lx_high_bar)
+* The p_drive1 pull-up is kept small. A fast edge there couples through the
+* last driver into pgate and lifts it 60 mV above PVDD just as LX sits on the
+* clamp, which is the worst gate-drain moment. The LX sense path stays fast.
+XMPD2N1 pgate_drive p_drive1 pgd_mid PGND sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XMPD2N2 pgd_mid lx_high_bar PGND PGND sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XMPD2P1 pgate_drive p_drive1 PVDD PVDD sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMPD2P2 pgate_drive lx_high_bar PVDD PVDD sg13_hv_pmos w=100u l=0.4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XMPD3N pgate pgate_drive PGND PGND sg13_hv_nmos w=150u l=0.6u ng=15 as=30p ad=30p ps=166u pd=166u   ; rated length, 0.7 to 1 ns edges at fast
+XMPD3P pgate pgate_drive PVDD PVDD sg13_hv_pmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 Xcwp pgate PGND cparasitic c=500f
 
 * N SWITCH GATING
 * n_on_bar = NAND(sw_bar, enable, p_off_late)
-XMGN4 n_on_bar sw_bar nand_mid1 PGND sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u   ; three in series drive the 50 fF first stage
-XMGN5 nand_mid1 p_off_late nand_mid2 PGND sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMGN6 nand_mid2 enable PGND PGND sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMGN4 n_on_bar sw_bar nand_mid1 PGND sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u   ; three in series drive the first driver stage
+XMGN5 nand_mid1 p_off_late nand_mid2 PGND sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMGN6 nand_mid2 enable PGND PGND sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMGP4 n_on_bar sw_bar PVDD PVDD sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; parallel, one alone turns the switch off
 XMGP5 n_on_bar p_off_late PVDD PVDD sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMGP6 n_on_bar enable PVDD PVDD sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * N SWITCH DRIVER
-XMND1N n_drive1 n_on_bar PGND PGND sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; fan-out 5 from here to the 5.4 pF gate
-XMND1P n_drive1 n_on_bar PVDD PVDD sg13_hv_pmos w=20u l=0.4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XMND2N n_drive2 n_drive1 PGND PGND sg13_hv_nmos w=36u l=0.45u as=12.24p ad=12.24p ps=72.68u pd=72.68u
-XMND2P n_drive2 n_drive1 PVDD PVDD sg13_hv_pmos w=90u l=0.4u ng=2 as=30.6p ad=17.1p ps=181.4u pd=90.76u
-XMND3N ngate n_drive2 PGND PGND sg13_hv_nmos w=160u l=0.45u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u   ; holds ngate against the LX edge through Cgd
-XMND3P ngate n_drive2 PVDD PVDD sg13_hv_pmos w=400u l=0.4u ng=8 as=91p ad=76p ps=503.6u pd=403u
+XMND1N n_drive1 n_on_bar PGND PGND sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMND1P n_drive1 n_on_bar PVDD PVDD sg13_hv_pmos w=24u l=0.4u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+* ngate_drive = NOR(n_drive1, lx_low)
+* Small n_drive1 pull-down, for the same reason as on the p side.
+XMND2P1 ngd_mid n_drive1 PVDD PVDD sg13_hv_pmos w=100u l=0.4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XMND2P2 ngate_drive lx_low ngd_mid PVDD sg13_hv_pmos w=100u l=0.4u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XMND2N1 ngate_drive n_drive1 PGND PGND sg13_hv_nmos w=5u l=0.45u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMND2N2 ngate_drive lx_low PGND PGND sg13_hv_nmos w=24u l=0.45u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+XMND3N ngate ngate_drive PGND PGND sg13_hv_nmos w=90u l=0.6u ng=9 as=18.6p ad=18.6p ps=103.72u pd=103.72u   ; rated length, 0.6 to 1.2 ns edges at fast
+XMND3P ngate ngate_drive PVDD PVDD sg13_hv_pmos w=220u l=0.5u ng=22 as=44.8p ad=41.8p ps=248.96u pd=228.36u
 Xcwn ngate PGND cparasitic c=500f
 
 * BREAK-BEFORE-MAKE, N OFF SENSE
@@ -63,13 +73,47 @@ XCPS p_delay PGND cap_cmim w=13u l=13u   ; 256 fF
 XMPSBN p_off_late p_delay PGND PGND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; drives only the NAND input
 XMPSBP p_off_late p_delay PVDD PVDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* LX SENSE
+* lx_low = NOR(LX, n_sense_bar) turns the nMOS on as soon as LX has fallen
+* after the pMOS let go, and lx_high_bar = NAND(LX, p_sense) does the same for
+* the pMOS. Without it the inductor current rides on the clamp for the whole
+* RC delay while the package lifts PVDD, and the pMOS sees both.
+XMNSEP1 n_sense_bar sw_bar PVDD PVDD sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; NAND(sw_bar, enable)
+XMNSEP2 n_sense_bar enable PVDD PVDD sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNSEN1 n_sense_bar sw_bar nse_mid PGND sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNSEN2 nse_mid enable PGND PGND sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMPSEP1 pse_mid sw_bar PVDD PVDD sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; NOR(sw_bar, en_bar)
+XMPSEP2 p_sense en_bar pse_mid PVDD sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPSEN1 p_sense sw_bar PGND PGND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPSEN2 p_sense en_bar PGND PGND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLLP1 low_mid n_sense_bar PVDD PVDD sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMLLP2 lx_low LX low_mid PVDD sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; rated length on LX
+XMLLN1 lx_low LX PGND PGND sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; weak, trips early on a falling LX
+XMLLN2 lx_low n_sense_bar PGND PGND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLHN1 lx_high_bar LX high_mid PGND sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; rated length on LX
+XMLHN2 high_mid p_sense PGND PGND sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMLHP1 lx_high_bar LX PVDD PVDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; weak, trips early on a rising LX
+XMLHP2 lx_high_bar p_sense PVDD PVDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * SWITCHES
-XMSP LX pgate PVDD PVDD sg13_hv_pmos w=6000u l=0.4u ng=240 as=1148p ad=1140p ps=6142u pd=6091u   ; 7.3 kohm um at slow gives 1.2 ohm
-XMSN LX ngate PGND PGND sg13_hv_nmos w=2400u l=0.45u ng=96 as=463.5p ad=456p ps=2487u pd=2436u   ; 1.9 kohm um at slow gives 0.8 ohm
+XMSP LX pgate PVDD PVDD sg13_hv_pmos w=7200u l=0.5u ng=720 as=1371p ad=1368p ps=7494.2u pd=7473.6u   ; 8.9 kohm um at slow gives 1.24 ohm
+XMSN LX ngate PGND PGND sg13_hv_nmos w=3200u l=0.6u ng=320 as=611p ad=608p ps=3342.2u pd=3321.6u   ; 2.6 kohm um at slow gives 0.82 ohm
+
+* LX CLAMPS
+* Schottky cells of the kit's one size. 4000 cells hold LX within 0.36 V of a
+* rail at 30 mA and -40 C, and leak about 0.5 mA at 3.3 V and 27 C.
+XDCLN PGND LX PGND schottky_nbl1 Nx=10 Ny=10 m=40
+XDCLP LX PVDD PGND schottky_nbl1 Nx=10 Ny=10 m=40
+
+* DECOUPLING
+* The damped part keeps the bond wires from ringing against the plain part.
+XMDECA PGND PVDD PGND PGND sg13_hv_nmos w=100u l=10u ng=10 m=34 as=22p ad=19p ps=124.4u pd=103.8u   ; 150 pF
+XMDECB PGND decap PGND PGND sg13_hv_nmos w=100u l=10u ng=10 m=57 as=22p ad=19p ps=124.4u pd=103.8u   ; 250 pF
+XRDEC PVDD decap PGND rppd w=50u l=0.5u b=0 m=3   ; 1.3 ohm
 
 * DAMPING SWITCH
 XRDAMP LX damp PGND rppd w=1u l=7.5u b=0   ; 2.0 kohm, damps 10 uH against the LX capacitance
 XMDAMPN damp en_bar VOUT PGND sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; well below 2 kohm at any VOUT
-XMDAMPP damp enable VOUT PVDD sg13_hv_pmos w=20u l=0.4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XMDAMPP damp enable VOUT PVDD sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 .ends power_stage

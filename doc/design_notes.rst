@@ -43,6 +43,35 @@ Operating points of the loop bench at the fast corner
    A point could pass its operating point and then fail in the AC analysis, which re-solves it, and one such point printed a stale 99.5 degrees.
    The bench now holds VOUT near its target through 1 kohm (no current at the solution), and prints -180 degrees and -100 dB for any point whose analyses did not all run.
 
+Output inductance, third attempt
+   After the first two attempts L_eff at idle was 84.9 nH (fast) to 184 nH (slow) against 80 nH.
+   The device gm values of that circuit fit L_eff = C / (beta gm1 gm2) with C of about 10.5 pF at all four corners, so the attempt attacked C, gm1 and gm2 together.
+   The 2 pF Miller part on GP went (slow 184 to 129 nH on its own), the tail current doubled to 800 uA (gm1 3.5 to 5.7 mS at slow, 184 to 117 nH on its own), a 0.5 pF Miller part on GN kept the gain margin, and the class-AB idle current rose about 1.5 times (8 reference fingers instead of 12).
+   The cascoded capacitors are 15 pF and 7.5 pF (see the slewing entry below).
+   L_eff is now 36.0 nH (fast) to 73.4 nH (slow), so the row is met at every corner.
+   The cost is 1.2 mA of quiescent current at tt (2.40 to 3.60 mA against 4 mA), 1.9 points of efficiency at tt (69.0 to 67.1% before the power stage changed) and about 3 pF more MIM.
+   The idle current now runs from 1.31 mA (slow_cold, 0.8 V out) to 2.70 mA (fast, 2.4 V out).
+
+Gain margin at 50 mA sunk without the Miller part on GP
+   Every capacitor on the output gates adds to L_eff, so the 2 pF Miller part on GP was taken out, which cut L_eff by 30%.
+   The nMOS inner loop (VOUT, cascoded capacitor, folding node, cascode, GN, output nMOS) then peaked near 100 MHz, and the gain margin at 1.6 V with 50 mA sunk fell to 9.5 dB.
+   A 0.5 pF Miller part on GN restores 16 dB for about 4.6 nH of L_eff.
+
+Slewing with larger cascoded capacitors
+   With 18 pF and 9 pF cascoded capacitors the tracking error at slow_cold rose from 7.3 to 13.8 mV, because a 5 V/us edge draws 90 uA through the pMOS-side capacitor against a branch current of 61 uA.
+   More branch current cured the slewing but lowered the class-AB idle current, and a larger floating pair to restore it loaded the gate nodes and raised L_eff at slow to 89 nH.
+   The capacitors are 15 pF and 7.5 pF, which gives 6.9 mV at slow_cold.
+
+MIM parts above the PCell's range
+   The 12 pF cascoded capacitor was one instance, above the 8 pF that the kit's MIM PCell draws.
+   The compensation capacitors are now built from parts of 3.75 to 5 pF.
+
+Dead amplifier passing the loop bench
+   With the forced inductor current the output sits at twice the reference into 50 ohm whether the amplifier works or not.
+   With IB_AMP open the output pair's floating gates still draw 2 to 9 mA, which lies inside the biased range at four points, so a supply-current check alone cannot show a dead amplifier.
+   Each point now also needs the amplifier's own supply current in range, 0.3 V of gate room on GP and GN, and at least 20 dB of loop gain at 10 kHz.
+   A scratch copy with IB_AMP open printed -180 degrees and -100 dB at all 11 points at tt.
+
 Power stage
 -----------
 
@@ -50,6 +79,37 @@ Dead time too short
    The first cut fed the big gates straight back into the break-before-make gating, so the dead time was one gate and a driver chain, 0.5 to 0.7 ns.
    Each turn-off is now sensed through a one-sided RC (19.4 kohm rppd, 256 fF MIM) and an inverter.
    The dead time is 3.8 to 6.5 ns over the four corners (power bench).
+
+Switch stress with a clamp alone
+   With the package modelled, the inductor current moves from the PVDD bond wire to the PGND bond wire when the pMOS lets go, so PVDD - PGND rises while LX sits on the clamp (-0.38 V at -40 C).
+   The pMOS saw 4.08 to 4.2 V with anything from 135 pF to 2 nF of decoupling.
+   The incoming switch is now turned on as soon as LX has swung (``lx_low`` and ``lx_high_bar``, sensed at the stage before the last driver), and LX stops at -0.1 V at 69 mA.
+
+Slow LX sense
+   The first LX sense went through three-input gates with three pMOS in series, so ``lx_low`` took 0.7 ns and LX still reached -0.37 V.
+   Two-input gates with the enable combined beforehand (``n_sense_bar``, ``p_sense``) are fast enough.
+
+Gate kick at the hard edge
+   The edge of the stage before the last driver couples through the last driver's gate-drain capacitance and lifted pgate about 60 mV above PVDD while LX was on the clamp, which gave 4.02 V gate to drain at the fast corner.
+   A half-size last driver did not help, because its on-resistance rose as its capacitance fell.
+   The normal path of each gating gate is now small (a 16 um pull-up in the NAND, a 5 um pull-down in the NOR) while the LX-sense branches stay large, which gives 3.98 V.
+
+Decoupling ringing with the bond wires
+   400 pF of plain decoupling rang with the two bond wires, PVDD - PGND reached 3.83 V after the hard turn-on at the fast corner, and the runs slowed several times over.
+   With all of it behind 2.2 ohm the rail dipped by 0.65 V at the turn-on.
+   150 pF plain and 250 pF behind 1.3 ohm of rppd hold PVDD - PGND within 3.36 to 3.77 V at the fast corner.
+
+Schottky clamp drop at cold
+   Each kit Schottky cell carries 1360 ohm in its model, so 4000 cells still drop 0.36 V at 30 mA at -40 C.
+   More cells gain about 15 mV a doubling and leak more (about 0.5 mA at 27 C and over 1 mA at 85 C), so the count is a trade against efficiency.
+
+Schottky model loaded twice
+   The kit's diode corner library already includes the Schottky model, so a second include of it in the configuration stopped every run with a parameter mismatch.
+   The configuration does not include it again.
+
+Power bench run time
+   Three instances of the stage, each on its own package, took over 10 minutes at the fast corner.
+   The bench now has one switching instance, and reads Ron where the inductor current passes +50 mA and -50 mA (0.832 ohm both ways for the nMOS at slow).
 
 Figures printed by meas
    ngspice's meas prints ``name = value`` lines, which the sign-off read as figures.
@@ -123,3 +183,10 @@ Operating point at the fast corner
 Timestep too small at an LX edge
    The switching bench at the fast corner stopped at 2.9 us with "timestep too small" on a hard LX edge.
    ``trtol=1`` (the default is 7) holds the step to the truncation error more tightly and carries it through, at about twice the run time.
+
+Whole-modulator benches from the zero state
+   The tracking, switching and quiescent benches used to start from an operating point that ngspice only reached by its transient fallback.
+   They now ramp both supplies from zero over 1 us with BUCK_EN following, through 1 nH and 50 mohm on every supply and ground pin, and the envelope holds its mean until 2 us.
+   The whole power-up is therefore in the run, and VOUT overshoots its 1.6 V target by about 0.2 to 0.3 V before it settles (``powerup_overshoot_mv``).
+   The tracking bench at tt takes about 3.5 minutes on one thread instead of 45 s. The share of the bond wires, the longer run and the power-up in that was not separated.
+
