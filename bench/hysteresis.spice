@@ -3,9 +3,6 @@ hysteresis: hyst_comp window and centre on a slow differential triangle
 * DEVICE UNDER TEST
 Xbias ib_amp ib_comp vdd 0 bias
 Xcomp sp sn ib_comp sw sw_lv vdd vddlv 0 hyst_comp
-Xpower sw buck_en lx vout vdd 0 power_stage
-* A configuration that does not list the power stage takes its schematic from here.
-.include $ROOT/circuits/power_stage.spice
 
 * SUPPLIES
 * Both supplies ramp up over 1 us. The operating point of the whole chain with
@@ -27,13 +24,13 @@ Xcw_sp sp 0 cparasitic c=100f
 Xcw_sn sn 0 cparasitic c=100f
 
 * LOADS
-* Bias diode of lin_amp, the power stage with BUCK_EN low, and the standard-cell
-* input on SW_LV
+* Bias diode of lin_amp, the power stage's input inverter (all that SW drives,
+* with its output loaded by the gating gates) and the standard-cell input on SW_LV
 Xamp_diode ib_amp ib_amp vdd vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Xcw_sw sw 0 cparasitic c=50f
-Ven en_src 0 0
-Ren en_src buck_en 100
-Vout vout 0 1.6
+Xload_n sw_bar sw 0 0 sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xload_p sw_bar sw vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xload_gates sw_bar 0 cparasitic c=100f
 Csw_lv sw_lv 0 5f
 
 .control

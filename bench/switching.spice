@@ -42,7 +42,7 @@ Xcount sw_buf sw_lv vddlv_c vss_c sg13g2_buf_1
 .save v(vout) v(lx) v(vdd) i(vml)
 .save v(pvdd_c) v(pgnd_c) v(vss_c) v(xdut.xpower.pgate) v(xdut.xpower.ngate)
 .save v(xdut.xpower.pgate_drive) v(xdut.xpower.ngate_drive)
-.tran 0.5n 10u 0 2n
+.tran 0.5n 8u 0 2n
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 
 proc main {arguments} {
-    set options [measure::parse_options $arguments {-start 4e-6 -powerup 3e-6 -target 1.6
+    set options [measure::parse_options $arguments {-start 2.5e-6 -powerup 2e-6 -target 1.6
         -tolerance 0.03 -data {}}]
     set start [dict get $options -start]
     set target [dict get $options -target]

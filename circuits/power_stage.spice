@@ -56,10 +56,10 @@ Xcwn ngate PGND cparasitic c=500f
 
 * BREAK-BEFORE-MAKE, N OFF SENSE
 * The resistor only charges n_delay, so the off edge of ngate is delayed by
-* about 0.7 RC (3.5 ns) while its on edge passes at once. An RC from rppd and
+* about 0.7 RC (2.6 ns) while its on edge passes at once. An RC from rppd and
 * MIM holds the dead time within 2 to 10 ns better than gate delays would.
 XMNSP n_off_res ngate PVDD PVDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 1.2 kohm, small beside the resistor
-XRNS n_off_res n_delay PGND rppd w=0.5u l=38u b=0   ; 19.4 kohm
+XRNS n_off_res n_delay PGND rppd w=0.5u l=28u b=0   ; 14.3 kohm, short enough for the threshold-to-LX delay at the slow corner
 XMNSN n_delay ngate PGND PGND sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; clears n_delay within 0.1 ns
 XCNS n_delay PGND cap_cmim w=13u l=13u   ; 256 fF
 XMNSBN n_still_on n_delay PGND PGND sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; drives only the NOR input

@@ -167,12 +167,12 @@ The first transistor cut was read as a designer reads it at a review (every netl
    * - F1
      - At the fast corner LX fell to -1.24 V at each falling edge and, with the current reversed, rose to 4.91 V, so the pMOS switch saw 5.07 V drain to source and 4.99 V gate to drain. The switches and last drivers were at 0.45 and 0.4 um, below the lengths for which the kit rates VGS. No bench looked at it.
      - serious
-     - @F1_FIX@
+     - The project's rating is 4.0 V on every terminal pair of the switches and drivers (the 3.6 V supply plus one clamp drop). The incoming switch turns on as soon as LX has swung (sensed at the stage before the last driver), Schottky clamps hold LX near the rails, the last drivers give edges near 1 ns, and the switches and last drivers are at the rated lengths (0.6 um nMOS, 0.5 um pMOS).
      - ``switching``, ``tracking`` and ``power`` print ``stress_v`` with its parts ``stress_vds_v``, ``stress_vgs_v`` and ``stress_vgd_v``, held at 4.0 V by the project rows ``switch_stress_switching``, ``switch_stress_tracking`` and ``switch_stress_power`` at every corner; unit tests ``stress-1`` to ``stress-3`` in ``tests/measure.test``.
    * - F2
      - With 1 nH and 50 mohm in series with the supplies, the chip rail swung from 2.14 to 4.63 V and VSS bounced by +0.87/-0.70 V at the fast corner, because the switch drivers and the analog blocks shared one unbypassed VDD and VSS.
      - serious
-     - @F2_FIX@
+     - The switches and their drivers run from their own PVDD and PGND pins, with 150 pF of MOS decoupling across them and 250 pF more behind 1.3 ohm of rppd to damp the bond-wire resonance.
      - ``tracking``, ``switching`` and ``power`` reach every supply and ground pin through 1 nH and 50 mohm. ``tracking`` and ``switching`` print ``vss_bounce_mv``, held at 10 mV by ``vss_bounce_tracking`` and ``vss_bounce_switching``; ``power`` prints ``pvdd_bounce_v``.
    * - F3
      - With the VREF_DC path removed from test_mux, switching still passed, because both reference inputs sat at 0.8 V and no row held the output voltage.
@@ -182,13 +182,13 @@ The first transistor cut was read as a designer reads it at a review (every netl
    * - F4
      - Devices outside the model card's range: 16 um sinks and an 80 um start-up pull-up, a 200 um single-finger input pair in the comparator, 20 um fingers in the amplifier's input pair and 25 um fingers in the switches.
      - serious
-     - @F4_FIX@
+     - Long devices are series stacks of separate instances (the comparator's sinks and their diode, the start-up pull-up), wide ones have fingers of at most 10 um (the comparator's input pair as four units a side, the amplifier's input pair, the switches, the drivers, the test mux), and bench loads follow the same rule.
      - Every row rerun at the four corners; the drawn core's LVS compares the same fingers and stacks.
    * - F5
      - Tracking, switching, offset, quiescent and loop reached their operating points only by ngspice's transient fallback, and the loop bench's regulation check passed a dead amplifier at the i_lin = 0 points.
      - serious
-     - @F5_FIX@
-     - ``tracking``, ``switching`` and ``quiescent`` start from zero and print ``powerup_overshoot_mv``; @F5_COVER@
+     - The tracking, switching and quiescent benches ramp every supply from zero through the package, BUCK_EN following in tracking and switching. The offset bench measures after a supply ramp and prints 1000 unless the output's drift, the amplifier's supply current and its gate room show a settled, biased state. Each loop point needs the amplifier's own supply current in range, gate room on GP and GN and 20 dB of loop gain at 10 kHz.
+     - ``tracking``, ``switching`` and ``quiescent`` start from zero and print ``powerup_overshoot_mv``; rows ``offset``, ``phase_margin`` and ``gain_margin``. A scratch copy of the loop bench with IB_AMP open printed failing margins at all 11 points at tt, and one of the offset bench with the bias cut printed 1000 (run once, not kept as a fault).
    * - m9
      - The replica copies the output finger at 0.91 to 1.47 times at the slow corner, because its drain sits near ground.
      - minor
@@ -198,12 +198,12 @@ The first transistor cut was read as a designer reads it at a review (every netl
      - The class-AB idle current spreads from 0.76 mA (slow_cold) to 2.40 mA (fast).
      - minor
      - The spread is stated in the README; L_eff is worst where it is lowest.
-     - @M10_COVER@
+     - Loop bench at the four corners: 1.31 mA (slow_cold, 0.8 V out) to 2.70 mA (fast, 2.4 V out) after the third output-inductance attempt; stated in the README.
    * - m11
      - No sampled bench held replica_sense, so its matching never met a mismatch sample.
      - minor
      - The drawn core's configuration samples it.
-     - @M11_COVER@
+     - Project row ``sense_gain`` in ``signoff/leotrack_core.toml``: 30 samples at each corner on the extracted replica_sense, 0.63 to 1.37 times the nominal copy.
    * - m12
      - ``bench/startup_post.tcl`` carried its own copy of the table reader.
      - minor
@@ -212,5 +212,5 @@ The first transistor cut was read as a designer reads it at a review (every netl
    * - m13
      - output_inductance missed at every corner after two attempts.
      - minor
-     - @M13_FIX@
-     - ``loop`` prints ``leff_nh``; @M13_COVER@
+     - Third attempt recorded in the design notes: 800 uA tail, the GP Miller part moved to a 0.5 pF part on GN, 1.5 times the idle current. L_eff is 36 to 73 nH, at a cost of 1.2 mA of quiescent current and about 2 points of efficiency at tt.
+     - ``loop`` prints ``leff_nh``; project row ``output_inductance`` at every corner.

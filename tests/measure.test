@@ -444,7 +444,7 @@ test post-switching {switching figures of a known run} -setup {
         [match_near {50.0 0.3} [dict get $figures ripple_ma]] [dict get $figures edges] \
         [dict get $figures vout_v] [dict get $figures stress_v] [dict get $figures vss_bounce_mv] \
         [dict get $figures powerup_overshoot_mv]
-} -result {0 {fsw_mhz vout_v ripple_ma edges stress_v stress_vds_v stress_vgs_v stress_vgd_v vss_bounce_mv powerup_overshoot_mv} 1 1 6 1.6000 3.4000 15.000 50.00}
+} -result {0 {fsw_mhz vout_v ripple_ma edges stress_v stress_vds_v stress_vgs_v stress_vgd_v vss_bounce_mv powerup_overshoot_mv} 1 1 8 1.6000 3.4000 15.000 50.00}
 
 test post-switching-off-target {an output 40 mV off 1.6 V prints no frequency} -setup {
     write_switching $work 1.3e6 10e-6 1.56
@@ -452,7 +452,7 @@ test post-switching-off-target {an output 40 mV off 1.6 V prints no frequency} -
     lassign [run_post switching_post.tcl $work] status output
     set figures [dict create {*}[string map {" = " " "} [join [figure_lines $output] " "]]]
     list $status [dict get $figures fsw_mhz] [dict get $figures vout_v] [dict get $figures edges]
-} -result {0 0.0000 1.5600 8}
+} -result {0 0.0000 1.5600 10}
 
 test post-switching-above-target {an output 40 mV above 1.6 V prints no frequency either} -setup {
     write_switching $work 1.3e6 10e-6 1.64
@@ -484,7 +484,7 @@ test post-switching-flat {an LX that never switches prints failing figures} -set
 } -result {0 {fsw_mhz = 0.0000} {vout_v = 1.6000} {ripple_ma = -1.000} {edges = 0}}
 
 test post-switching-short {a window shorter than 5 us fails} -setup {
-    write_switching $work 1.3e6 8.5e-6
+    write_switching $work 1.3e6 7.2e-6
 } -body {
     lassign [run_post switching_post.tcl $work] status output
     list $status [figure_lines $output]
