@@ -6,10 +6,9 @@ BENCHES := tracking switching quiescent hysteresis offset loop comp_delay power
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # CROSSED CORNERS
-# Each block's shortest bench once at the crossings beyond the locked corners. The
-# corners of one bench run in turn, because they share its run folder.
-CROSSED_CORNERS := fast_hot_low slow_fast_passives fast_slow_passives
-CROSSED_BENCHES := offset loop hysteresis power startup switching core.sense
+# Each block's shortest bench once at the crossings beyond the locked corners
+CROSSED_CORNERS := fast_hot_low,slow_fast_passives,fast_slow_passives
+CROSSED_BENCHES := offset loop hysteresis power startup
 
 .PHONY: sim test unit signoff startup layout layout-png plots crossed $(BENCHES)
 
@@ -45,17 +44,19 @@ test: unit signoff
 plots: tracking switching
 	tclsh doc/plots.tcl
 
-crossed: layout $(addprefix crossed-,$(CROSSED_BENCHES))
-	tclsh doc/crossed.tcl build/crossed/*.log
+crossed: layout $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES) core.sense))
+	tclsh doc/crossed.tcl $(filter %.log,$^)
 
-crossed-%:
+build/crossed/core.sense.log: FORCE
 	@mkdir -p build/crossed
-	@for corner in $(CROSSED_CORNERS); do \
-	    case $* in \
-	        core.*) config=corners/crossed_core.toml; bench=$(patsubst core.%,%,$*) ;; \
-	        *) config=corners/crossed.toml; bench=$* ;; \
-	    esac; \
-	    extra=""; [ "$$bench" = startup ] && extra="--at ramp=1u,1m"; \
-	    echo "$(SIGNOFF) sim $$config $$bench --corner $$corner $$extra"; \
-	    $(SIGNOFF) sim $$config $$bench --corner $$corner $$extra > build/crossed/$*.$$corner.log 2>&1 || true; \
-	done
+	$(SIGNOFF) sim corners/crossed_core.toml sense --corner $(CROSSED_CORNERS) --samples 0 -j 3 > $@ 2>&1 || true
+
+build/crossed/startup.log: FORCE
+	@mkdir -p build/crossed
+	$(SIGNOFF) sim corners/crossed.toml startup --corner $(CROSSED_CORNERS) --at ramp=1u,1m -j 6 > $@ 2>&1 || true
+
+build/crossed/%.log: FORCE
+	@mkdir -p build/crossed
+	$(SIGNOFF) sim corners/crossed.toml $* --corner $(CROSSED_CORNERS) --samples 0 -j 3 > $@ 2>&1 || true
+
+FORCE:

@@ -14,9 +14,9 @@ set key top right
 
 # TRACKING
 set output "doc/tracking_tt.png"
-set multiplot layout 2,1 title "Tracking bench, typical corner, schematic"
+set multiplot layout 2,1 title "Tracking bench, typical corner, extracted core with the other blocks on the schematic"
 set ylabel "V"
-set xrange [4:8]
+set xrange [5:9]
 plot "@TRACKING@" using ($1*1e6):2 with lines lw 2 title "VOUT", \
      "" using ($1*1e6):(2*$3) with lines dt 2 title "2 x reference"
 set xlabel "time (us)"
@@ -28,8 +28,8 @@ unset multiplot
 
 # SWITCHING
 set output "doc/switching_tt.png"
-set multiplot layout 2,1 title "Switching bench, 1.6 V into 50 ohm, typical corner, schematic"
-set xrange [6:8]
+set multiplot layout 2,1 title "Switching bench, 1.6 V into 50 ohm, typical corner, extracted core with the other blocks on the schematic"
+set xrange [5:7.5]
 unset xlabel
 set ylabel "V"
 plot "@SWITCHING@" using ($1*1e6):2 with lines title "LX"
