@@ -49,7 +49,7 @@ crossed: layout $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES) c
 
 build/crossed/core.sense.log: FORCE
 	@mkdir -p build/crossed
-	$(SIGNOFF) sim corners/crossed_core.toml sense --corner $(CROSSED_CORNERS) --samples 0 -j 3 > $@ 2>&1 || true
+	$(SIGNOFF) sim corners/crossed_core.toml sense --corner $(CROSSED_CORNERS) --samples 0 --at iout=25m,-25m -j 3 > $@ 2>&1 || true
 
 build/crossed/startup.log: FORCE
 	@mkdir -p build/crossed

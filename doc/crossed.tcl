@@ -28,7 +28,7 @@ foreach path $argv {
 
     if {[string match core.* $name]} {
         set bench [string range $name 5 end]
-        set command "signoff sim corners/crossed_core.toml $bench --corner $corners --samples 0 -j 3"
+        set command "signoff sim corners/crossed_core.toml $bench --corner $corners --samples 0 --at iout=25m,-25m -j 3"
     } elseif {$name eq "startup"} {
         set bench $name
         set command "signoff sim corners/crossed.toml startup --corner $corners --at ramp=1u,1m -j 6"

@@ -155,6 +155,12 @@ Start-up bench blind to a dead start-up branch
    That run first also preset the start-up node itself, which started the core whatever the start-up branch did, and a pull-up with its gate on VDD still settled in 4.4 us.
    The start-up node is now left free, and the same fault prints settle_us = 1000.
 
+Bias current at slow process with fast resistors
+   At the crossed corner ss with bcs resistors and capacitors, 3.0 V and 85 C (``make crossed``, outside CI) the bias settles but ends at 30.9 uA, 54% above its 20 uA design value.
+   The beta multiplier's current goes as 1 / (mu Cox R^2), so the low resistor and the low hot mobility both raise it.
+   The start-up bench's band of 20 uA +-50% then prints settle_us = 1000.
+   It is not mended yet and stands in ``signoff/pending``.
+
 Comparator falling trip after the wire loads left the cell
    The drawn comparator gets its capacitance from extraction, so its three estimated wire loads were taken out of the schematic.
    With only that change the falling trip on the slow ramp at slow_cold went from 22.1 to 36.0 ns, and with the sinks stacked and the pair split into units it reached 48.6 ns, still inside 70 ns.

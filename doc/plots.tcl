@@ -1,5 +1,11 @@
+# Either run folder serves: that of `make sim` and `make switching`, or that of a whole
+# sign-off run given as the argument.
 set tracking build/signoff/leotrack.sim.tracking/spec/tracking/tt/tracking.dat
 set switching build/signoff/leotrack.sim.switching/spec/switching/tt/switching.dat
+if {$argc == 1} {
+    set tracking [file join [lindex $argv 0] spec tracking tt tracking.dat]
+    set switching [file join [lindex $argv 0] spec switching tt switching.dat]
+}
 foreach data [list $tracking $switching] {
     if {![file exists $data]} {
         puts stderr "plots: $data is missing, run make sim and make switching first"
