@@ -105,7 +105,7 @@ Minor findings
      - The CPU budget left out several benches.
      - minor
      - Budget recomputed; the layout fault is judged by DRC or LVS.
-     - The whole sign-off run takes about 7 minutes on 8 cores.
+     - The whole CI run (unit tests, layout, both configurations and their faults) took 45.5 minutes on 8 cores (242 CPU-minutes) in a clean clone, past the plan's 30 minutes. The 120 hysteresis samples on the extracted comparator and the eight switching runs (four of them for the fault ``mux_dc_path``) take most of it.
    * - m7
      - The tracking budget's ripple line depended on the switching frequency.
      - minor

@@ -6,65 +6,118 @@ The buck is switched by a hysteretic comparator that watches the linear stage's 
 It runs from 3.0 to 3.6 V over -40 to 85 C and tracks a 1 MHz envelope into 50 ohm || 100 pF through an external 10 uH inductor.
 
 ```
- VREF_IN ──┐                                            VDD
-           ├─[test_mux]── VREF ──[lin_amp x2]──GP,GN──┐  │
- VREF_DC ──┘    ▲ TEST_EN            │ VOUT           │  [power_stage]◄── BUCK_EN
-                                     ▼                │   │     ▲ SW
-                         VOUT ●──────┴──── 10 uH ─────┼── LX    │
-                              │    (off chip, 0.25 ohm)│         │
-                     50 ohm || 100 pF (PA)             ▼         │
-                                              [replica_sense]    │
-                                                  SP, SN         │
-                                                    └──►[hyst_comp]── SW_LV (1.2 V)
-   [bias] ──► IB_AMP, IB_COMP
+ VREF_IN ──┐                                             VDD          PVDD
+           ├─[test_mux]── VREF ──[lin_amp x2]──GP,GN──┐   │             │
+ VREF_DC ──┘    ▲ TEST_EN            │ VOUT           │   │   [power_stage]◄── BUCK_EN
+                                     ▼                │   │     │    │  ▲ SW
+                         VOUT ●──────┴──── 10 uH ─────┼───┼──── LX   │  │
+                              │    (off chip, 0.25 ohm)│   │         PGND│
+                     50 ohm || 100 pF (PA)             ▼   │            │
+                                              [replica_sense]           │
+                                                  SP, SN                │
+                                                    └──►[hyst_comp]─────┘
+                                                             └── SW_LV (1.2 V)
+   [bias] ──► IB_AMP, IB_COMP                       VSS: analog ground
 ```
+
+The switches and their drivers have their own supply and ground (PVDD, PGND), so the 200 mA edges of the switch gates stay off the analog ground to which the sense resistors, the comparator and the feedback divider are referred.
+PVDD is tied to VDD on the board.
 
 ## Results
 
-The whole modulator is built in first-cut transistors and tracks at every corner.
-Every figure below comes from one `signoff run signoff/leotrack.toml` on 2026-12-20, on the schematic (nothing is drawn or extracted yet), at the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, -40 C).
-Hysteresis and offset also run 30 fixed-seed mismatch samples at each corner at 3.0 V.
-The model rows, the edge counter and the drawn core are not built yet, and `signoff/pending` lists them.
+The whole modulator is in transistors, and the comparator, its sense resistors and replica mirror, and its bias are drawn and simulated on their extracted netlists.
+The figures of the whole modulator come from the `signoff run signoff/leotrack.toml` that `.ci/run` made in a clean clone on 2026-12-20, one commit before the start-up fault was planted in the drawing too and the bench time-outs were raised (neither moves a figure).
+The rows of the drawn core alone come from `signoff run signoff/leotrack_core.toml` on the final commit, the same day.
+The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, -40 C).
+"Extracted core" means that hyst_comp, replica_sense and bias run on their extracted layouts while test_mux, lin_amp and power_stage stay schematic with estimated wire loads.
+Hysteresis, offset and the sense gain also run 30 fixed-seed mismatch samples at each corner.
+The model rows, the edge counter and the datasheet are not built yet, and `signoff/pending` lists them.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| Tracking error, 1 MHz sine, 0.8 to 2.4 V | at most 30 mV | 9.46 mV (6.82 mV at tt) | slow | schematic |
-| Efficiency | at least 60% at tt | 69.0% | tt | schematic |
-| Efficiency at every corner (stretch) | at least 65% | 67.7% | fast | schematic |
-| Inductor share of the load current | at least 80% | 89.9% | slow | schematic |
-| Switching frequency, 1.6 V into 50 ohm | 0.7 to 3.5 MHz | 1.50 to 2.11 MHz | slow, fast | schematic |
-| Hysteresis window, 3.0 V, 30 samples | 8 to 18 mV | 10.05 to 15.08 mV | slow_cold, slow | schematic |
-| Linear-stage offset, 3.0 V, 30 samples | within 15 mV | -2.06 mV | fast | schematic |
-| Quiescent current, BUCK_EN low | at most 4 mA | 2.40 mA | tt | schematic |
-| Loop phase margin, 11 points | at least 45 deg | 58.5 deg | fast | schematic |
-| Loop gain margin, 11 points | at least 10 dB | 12.6 dB | fast | schematic |
-| Bias settling after the supply ramp | at most 20 us | 0.15 us | slow | schematic |
-| Threshold-to-LX delay, 0.04 mV/ns (project row) | at most 40 ns | 31.9 ns | slow | schematic |
-| Threshold-to-LX delay, 0.015 mV/ns (project row) | at most 70 ns | 35.7 ns | slow | schematic |
-| Start-up branch current (project row) | at most 1 uA | 0.44 uA | fast | schematic |
-| Switch on-resistance, pMOS / nMOS (project rows) | at most 1.5 / 1.0 ohm | 1.23 / 0.79 ohm | slow | schematic |
-| Dead time (project row) | 2 to 10 ns | 3.79 to 6.49 ns | fast, slow | schematic |
-| Output inductance at idle (project row) | at most 80 nH | 184 nH, missed | slow | schematic |
+| Tracking error, 1 MHz sine, 0.8 to 2.4 V | at most 30 mV | 6.90 mV (4.29 mV at tt) | slow_cold | extracted core |
+| Efficiency | at least 60% at tt | 64.8% | tt | extracted core |
+| Efficiency at every corner (stretch) | at least 65% | 64.4%, missed | fast | extracted core |
+| Inductor share of the load current | at least 80% | 91.7% | slow | extracted core |
+| Switching frequency, 1.6 V into 50 ohm, from VREF_DC | 0.7 to 3.5 MHz | 1.41 to 1.98 MHz | slow, fast | extracted core |
+| Hysteresis window, 3.0 V, 30 samples | 8 to 18 mV | 9.96 to 14.92 mV | slow_cold, slow | extracted core |
+| Hysteresis window of the drawn comparator alone, 3.0 V | 8 to 18 mV | 10.38 to 14.71 mV | slow_cold, slow | extracted |
+| Linear-stage offset, 3.0 V, 30 samples | within 15 mV | -1.75 mV | fast | schematic |
+| Quiescent current, BUCK_EN low | at most 4 mA | 3.60 mA | tt | extracted core |
+| Loop phase margin, 11 points | at least 45 deg | 59.2 deg | slow | schematic |
+| Loop gain margin, 11 points | at least 10 dB | 12.5 dB | slow_cold | schematic |
+| Bias settling after the supply ramp | at most 20 us | 0.45 us | slow | extracted |
+| Drawn bias alone, settling | at most 20 us | 0.45 us | slow | extracted |
+| Threshold-to-LX delay, 0.04 mV/ns (project row) | at most 40 ns | 39.1 ns | slow | extracted core |
+| Threshold-to-LX delay, 0.015 mV/ns (project row) | at most 70 ns | 41.2 ns | slow | extracted core |
+| Start-up branch current (project row) | at most 1 uA | 0.45 uA | fast | extracted |
+| Switch on-resistance, pMOS / nMOS (project rows) | at most 1.5 / 1.0 ohm | 1.26 / 0.83 ohm | slow | schematic |
+| Dead time (project row) | 2 to 10 ns | 3.63 to 7.43 ns | fast, slow | schematic |
+| Switch and driver stress, tracking / switching / power (project rows) | at most 4.0 V | 3.97 / 3.95 / 3.99 V | fast | extracted core / extracted core / schematic |
+| Analog VSS bounce, tracking / switching (project rows) | at most 10 mV | 2.60 / 2.52 mV | fast | extracted core |
+| Output inductance at idle (project row) | at most 80 nH | 73.4 nH | slow | schematic |
+| Sense gain over the nominal 1:500 copy, +-25 mA, 30 samples (project row) | 0.63 to 1.37 | 0.915 to 1.180 | fast | extracted |
+
+The drawn core has zero DRC errors and matches its schematic in LVS (43 devices in hyst_comp, 10 in replica_sense and 22 in bias, with the shorted dummies dropped).
 
 Figures printed beside the rows in the same run:
 
 | Figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| Inductor share of the load power (%) | 93.9 | 77.9 | 92.6 | 100.5 |
-| Best-fit delay of the output (ns) | 16.5 | 22.9 | 20.6 | 10.9 |
-| Inductor ripple at 1.6 V DC (mA) | 46.4 | 49.5 | 37.0 | 42.2 |
-| Closed-loop \|Zout\| at 1.5 / 3 MHz (ohm) | 1.11 / 2.42 | 1.63 / 3.46 | 1.38 / 2.98 | 0.71 / 1.60 |
+| Inductor share of the load power (%) | 92.3 | 76.7 | 89.3 | 107.7 |
+| Best-fit delay of the output (ns) | 13.4 | 18.2 | 17.2 | 8.7 |
+| Inductor ripple at 1.6 V DC (mA) | 49.1 | 52.1 | 39.4 | 44.9 |
+| Power-up overshoot of VOUT over 1.6 V, switching bench (mV) | 330 | 262 | 305 | 404 |
+| Closed-loop \|Zout\| at 1.5 / 3 MHz (ohm) | 0.44 / 0.99 | 0.63 / 1.38 | 0.51 / 1.14 | 0.29 / 0.68 |
+| PVDD - PGND bounce in the power bench (V) | 0.23 | 0.19 | 0.22 | 0.28 |
+| Power-stage loss at 50 mA, power bench (mW) | 4.6 | 5.9 | 2.6 | 3.4 |
 
-At 1 MHz the load swing (32 mA) is smaller than the ripple band, so the buck switches once per envelope period and the linear stage carries the AC part of the load.
-The plots below are from `make sim` and `make switching` at tt (schematic) and were drawn by `make plots`.
+The class-AB idle current runs from 1.31 mA (slow_cold, 0.8 V out) to 2.70 mA (fast, 2.4 V out), from the loop bench's operating points, and L_eff is largest where it is lowest.
+At 1 MHz the load swing (32 mA) is smaller than the ripple band, so the buck switches about once per envelope period and the linear stage carries the AC part of the load.
+VOUT rises 0.26 to 0.40 V above its 1.6 V target during power-up before the linear stage takes hold, which a PA on this rail must tolerate.
+The fast corner misses the 65% stretch row by 0.6 points, and that loss was not broken down further. The Schottky clamps on LX leak about 0.5 mA at 27 C and over 1 mA at 85 C.
+The loop bench finds each operating point by a transient (`optran`), because the power stage's gate chains defeat gmin and source stepping, so sign-off notes a transient fallback for it; every point is checked for regulation, supply current, gate room and loop gain before its margins count.
+`make plots` draws the tracking and switching waveforms at tt into `doc/`, and `tclsh doc/plots.tcl build/signoff/leotrack` draws them from a whole sign-off run. None is committed for this revision, because the plots of the first cut no longer show the circuit.
 
-![Tracking at tt](doc/tracking_tt.png)
+## Pins
 
-![Switching at tt](doc/switching_tt.png)
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | Analog supply of the linear stage, comparator, sense and bias |
+| VSS | ground | 0 V | Analog ground, reference of the sense resistors, comparator and divider |
+| PVDD | supply | equal to VDD | Supply of the switches and their drivers, tied to VDD on the board |
+| PGND | ground | 0 V | Ground of the switches and their drivers |
+| VDD_LV | supply | 1.08 to 1.32 V | Supply of the comparator's last buffer stage and the edge counter |
+| VREF_IN | input | 0.4 to 1.2 V | Reference envelope |
+| VREF_DC | input | 0.4 to 1.2 V | DC reference for test |
+| TEST_EN | input | CMOS, VDD domain | High selects VREF_DC |
+| BUCK_EN | input | CMOS, VDD domain | Low holds both switches off and damps LX |
+| VOUT | output | 0.8 to 2.4 V | PA rail, twice the reference |
+| LX | output | -0.4 V to PVDD + 0.4 V | Switch node, to the external 10 uH inductor |
+| SW_LV | output | CMOS, VDD_LV domain | Comparator state for the edge counter |
+
+Each supply and ground pin is simulated behind 1 nH and 50 mohm of bond wire.
+
+## Absolute ratings
+
+The kit's process specification (sections 2.4 and 2.5) rates the HV MOS at VGS of 3.3 V at most, for L of at least 0.6 um (nMOS) and 0.5 um (pMOS), and gives a drain-source breakdown of at least 5.3 V.
+The specification's supply reaches 3.6 V, so every device of leotrack must already carry 3.6 V, 0.3 V above that VGS rating.
+The switches and their last drivers are drawn at the rated lengths.
+
+| Rating | Value | Held by |
+|---|---|---|
+| VDD, PVDD against VSS, PGND | 3.6 V | specification's supply range |
+| VDD_LV against VSS | 1.32 V | locked corners |
+| Any terminal pair (VDS, VGS, VGD) of a switch or driver | 4.0 V | rows `switch_stress_tracking`, `switch_stress_switching`, `switch_stress_power` |
+| LX against PVDD and PGND | -0.4 V to PVDD + 0.4 V | Schottky clamps, within the row above |
+| Analog VSS against the board ground | 10 mV peak | rows `vss_bounce_tracking`, `vss_bounce_switching` |
+
+The 4.0 V rating is the 3.6 V supply plus one clamp drop for the nanoseconds of dead time, and it stays 1.3 V below the kit's minimum drain-source breakdown.
+The stress figure covers the switches and their drivers. The other blocks run between VDD and VSS and their devices are not measured for stress.
 
 ## Blocks
 
-Each block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/leotrack.spice` connects them with estimated wire loads (the kit's `cparasitic`).
+Each block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/leotrack.spice` connects them with estimated wire loads (the kit's `cparasitic`) on the nets between blocks.
 
 | Block | Function | Ports |
 |---|---|---|
@@ -72,37 +125,66 @@ Each block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/leot
 | lin_amp | Folded-cascode first stage with a pMOS input pair, floating class-AB control, common-source output pair, cascoded Miller compensation and an rppd divider for a gain of 2 | VREF, VOUT, GP, GN, IB_AMP, VDD, VSS |
 | replica_sense | One finger of each output device (1:500). The pMOS copy feeds RSP, the nMOS copy feeds RSN through a pMOS mirror. Both rppd resistors go to ground | GP, GN, SP, SN, VDD, VSS |
 | hyst_comp | pMOS input pair in weak inversion folded into an nMOS cascode sink, window set by a steered current, three-stage buffer whose last stage runs from VDD_LV | SP, SN, IB_COMP, SW, SW_LV, VDD, VDD_LV, VSS |
-| power_stage | pMOS and nMOS switches with tapered drivers and break-before-make gating. BUCK_EN low holds both switches off and closes a 2 kohm damping switch from LX to VOUT | SW, BUCK_EN, LX, VOUT, VDD, VSS |
+| power_stage | pMOS and nMOS switches with tapered drivers and break-before-make gating, the incoming switch turned on as soon as LX has swung, Schottky clamps on LX and damped decoupling, all on PVDD and PGND. BUCK_EN low holds both switches off and closes a 2 kohm damping switch from LX to VOUT | SW, BUCK_EN, LX, VOUT, PVDD, PGND |
 | bias | Beta multiplier with an rppd resistor and a start-up branch that turns itself off | IB_AMP, IB_COMP, VDD, VSS |
 
-Top-level pins are VDD, VSS, VDD_LV, VREF_IN, VREF_DC, TEST_EN, BUCK_EN, VOUT, LX and SW_LV.
 TEST_EN and BUCK_EN are static CMOS inputs in the VDD domain.
-SW_LV is the comparator state at 1.2 V for the edge counter.
-The power stage has a VOUT port beyond the plan's list, for the damping switch.
+The power stage has a VOUT port for the damping switch.
+Every MOS lies inside the HV model card's range (L of 0.45 um nMOS or 0.40 um pMOS to 10 um, fingers of 0.3 to 10 um), with long devices drawn as series stacks of separate instances.
+
+## Drawn core
+
+The comparator, its sense resistors and replica mirror, and its bias are drawn by `layout/core.py` from the kit's SG13_dev PCells (`make layout` writes `build/layout/{cell}.gds`).
+The comparator's input pair is common-centroid in one row (A B B A B A A B) with dummies at both ends, the sinks and their diode sit side by side in one orientation, and the sense resistors and replica mirror are interdigitated between dummies.
+Each cell has an nMOS and resistor row in a ptap1 ring and a pMOS row in an ntap1 ring, with one Metal3 track for each net, and every port is labelled on Metal3.
+`signoff/leotrack.toml` gives the three cells their layout, so the hysteresis row and the tracking rows simulate their extracted netlists, and `signoff/leotrack_core.toml` checks DRC and LVS and simulates the drawn cells on their own.
+
+| Cell | Size (um) | Devices matched by LVS | Extracted wiring (fF) |
+|---|---|---|---|
+| hyst_comp | 200.0 x 58.0 | 43 | 510 |
+| replica_sense | 31.9 x 32.0 | 10 | 35 |
+| bias | 128.4 x 44.0 | 22 | 181 |
+
+![Drawn core](doc/core_layout.png)
+
+The picture was drawn by `make layout-png`.
 
 ## Sign-off
 
 The project is judged by `signoff`, a tool that the project needs but does not contain.
-It must be on the PATH together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+It must be on the PATH together with ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`.
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet.
 
 The two commands for a first look:
 
     make sim     # the tracking bench at the typical corner, printing its figures
-    make test    # the Tcl unit tests, then the whole sign-off run
+    make test    # the Tcl unit tests, the drawn core, then sign-off on both configurations
 
-`make BENCH` runs any other bench at the typical corner (tracking, switching, quiescent, hysteresis, offset, loop, startup, comp_delay, power), and `make plots` redraws the plots in `doc/` from the tracking and switching runs.
+`make BENCH` runs any other bench at the typical corner (tracking, switching, quiescent, hysteresis, offset, loop, startup, comp_delay, power), `make plots` draws the tracking and switching plots into `doc/`, and `make layout-png` redraws the picture of the drawn core.
+`make crossed` runs each block's shortest bench at three crossed corners outside CI and writes `doc/crossed_corners.rst` (see below).
 The CI entry point is `.ci/run`.
 It installs Tcl, tcllib and make from Debian and needs gnuplot only for `make plots`.
+
+## Crossed corners
+
+Beyond the four locked corners, `make crossed` runs offset, loop, hysteresis, power, startup and the drawn core's sense bench at fast_hot_low (ff, 3.0 V, 85 C), slow_fast_passives (ss with bcs resistors and capacitors, 3.0 V, 85 C) and fast_slow_passives (ff with wcs, 3.6 V, -40 C), through `corners/crossed.toml` and `corners/crossed_core.toml`.
+Slow and cold is a locked corner already.
+Every figure of the last such run, failures too, is in `doc/crossed_corners.rst`.
+Every bench ran at the three crossings, and every row that those benches hold is met except one.
+At slow_fast_passives the bias settles in its normal state but ends at 30.9 uA, outside the start-up bench's band of 20 uA +-50%, so settle_us prints 1000.
+That case is listed in `signoff/pending` and is not mended yet.
+The whole-modulator benches (tracking, switching) were not run at the crossings.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | The blocks and the top level |
-| `bench/` | ngspice testbenches, one for each figure prefix, and their Tcl post scripts |
-| `bench/lib/measure.tcl` | Measurement library: tracking error with best-fit delay, energy-corrected efficiency, edge frequency, ripple |
-| `signoff/` | `leotrack.toml` (benches, cells and the project's own rows), the locked `leotrack.limits.toml`, and `pending` |
-| `tests/` | Tcl unit tests of the measurement scripts, with their inputs in `tests/cases/` |
-| `doc/` | Design review table, design notes, plots and their generator |
+| `layout/` | The KLayout script of the drawn core and the one that draws its picture |
+| `bench/` | ngspice testbenches, one for each figure prefix, their Tcl post scripts, and the bond-wire model |
+| `bench/lib/measure.tcl` | Measurement library: tracking error with best-fit delay, energy-corrected efficiency, edge frequency, ripple, peaks and switch stress |
+| `signoff/` | `leotrack.toml` (benches, cells and the project's own rows), `leotrack_core.toml` (the drawn core), the locked limits files, and `pending` |
+| `corners/` | Configurations of the crossed corners, outside CI |
+| `tests/` | Tcl unit tests of the measurement scripts with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | Design review table, design notes, crossed corners, plots and their generators |
