@@ -111,6 +111,12 @@ Power bench run time
    Three instances of the stage, each on its own package, took over 10 minutes at the fast corner.
    The bench now has one switching instance, and reads Ron where the inductor current passes +50 mA and -50 mA (0.832 ohm both ways for the nMOS at slow).
 
+Threshold-to-LX delay after the power stage was rebuilt
+   With the drawn comparator and the rebuilt power stage the delay on the fast ramp read 40.24 ns at slow against 40 ns, on the rising LX edge.
+   The new stage's SW-to-LX rise took 9.7 ns, of which 7.5 ns was the break-before-make dead time set by the n-off RC.
+   The n-off resistor is now 14.3 kohm instead of 19.4 kohm, which gives a dead time of 6.4 ns at slow and 3.6 ns at fast and a delay of 39.07 ns.
+   The margin is under 1 ns.
+
 Figures printed by meas
    ngspice's meas prints ``name = value`` lines, which the sign-off read as figures.
    Every meas in the benches writes to /dev/null, and each result is preset to a failing value, because a failed meas keeps its old value.
@@ -196,3 +202,11 @@ Whole-modulator benches from the zero state
    The whole power-up is therefore in the run, and VOUT overshoots its 1.6 V target by about 0.2 to 0.3 V before it settles (``powerup_overshoot_mv``).
    The tracking bench at tt takes about 3.5 minutes on one thread instead of 45 s. The share of the bond wires, the longer run and the power-up in that was not separated.
 
+Start-up fault blind to the drawn bias
+   Once the bias simulated its extracted layout, the planted start-up fault, which patched only the schematic, no longer reached the simulated netlist.
+   The LVS mismatch it caused also left the extracted netlist without its inner net names, so the start-up bench stopped on its initial conditions and the fault caught nothing.
+   The fault now puts the same slip in the schematic and in the layout script and rebuilds the layout, and the startup row prints 1000.
+
+Bench time-outs on a loaded machine
+   With other simulations running beside a whole sign-off run, three of the four switching runs passed their 15-minute time-out and the switching rows gave no value.
+   The tracking and switching time-outs are now 40 minutes and those of loop, comp_delay and power 20 minutes.
