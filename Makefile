@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/leotrack.toml
 CORE_CONFIG := signoff/leotrack_core.toml
 CONFIGS := $(CONFIG) $(CORE_CONFIG)
-BENCHES := tracking switching quiescent hysteresis offset loop comp_delay power
+BENCHES := tracking switching quiescent hysteresis offset loop comp_delay power model agreement
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # CROSSED CORNERS
@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CROSSED_CORNERS := fast_hot_low,slow_fast_passives,fast_slow_passives
 CROSSED_BENCHES := offset loop hysteresis power startup
 
-.PHONY: sim test unit signoff startup layout layout-png plots crossed $(BENCHES)
+.PHONY: sim test unit signoff startup layout layout-png osdi plots crossed datasheet counter flow $(BENCHES)
 
 sim: tracking
 
@@ -20,11 +20,24 @@ $(BENCHES):
 startup:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --at ramp=1u,1m
 
+# EDGE COUNTER
+# The Icarus testbench, and the OpenROAD flow with STA of the routed counter at both Liberty corners
+counter:
+	tclsh bench/counter_sim.tcl
+
+flow:
+	tclsh flow/run.tcl
+
 layout:
 	$(KLAYOUT) -r layout/core.py
 
 layout-png: layout
 	$(KLAYOUT) -r layout/core_png.py
+
+# The model and agreement benches compile their own copy in each run folder.
+osdi:
+	@mkdir -p build/model
+	openvaf model/leotrack.va -o build/model/leotrack.osdi
 
 unit:
 	tclsh tests/all.tcl
@@ -43,6 +56,16 @@ test: unit signoff
 
 plots: tracking switching
 	tclsh doc/plots.tcl
+
+# DATASHEET
+# RUN names the sign-off run, for example RUN="clean-clone CI run of commit abc1234, 2026-12-20".
+# DRAFT=1 leaves out the plots whose data files are missing instead of stopping.
+MODELS_RUN ?= build/signoff/leotrack
+CORE_RUN ?= build/signoff/leotrack_core
+
+datasheet:
+	@if [ -z "$(RUN)" ]; then echo 'make datasheet needs RUN="name of the sign-off run"' >&2; exit 1; fi
+	tclsh doc/datasheet.tcl $(if $(DRAFT),-allow-missing) $(MODELS_RUN) $(CORE_RUN) "$(RUN)"
 
 crossed: layout $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES) core.sense))
 	tclsh doc/crossed.tcl $(filter %.log,$^)

@@ -62,6 +62,8 @@ Iz 0 vout dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * OPERATING POINT METHOD
 * The power stage's gate chains defeat gmin and source stepping, and the default transient
@@ -173,6 +175,10 @@ while index < points
             set pm_text = "$&pm"
             set gm_text = "$&gm"
           end
+
+* LOOP GAIN DATA
+* One file for each point that reached this far, for the datasheet's plot. It prints nothing.
+          wrdata loop_gain_{$&index}.dat mag phase
           destroy $current_plot
         end
         destroy $voltage_plot

@@ -1,4 +1,4 @@
-leotrack quiescent: BUCK_EN low, output at 1.6 V, no load
+leotrack quiescent: BUCK_EN low, output at 1.6 V from the test reference, no load
 .include $ROOT/circuits/leotrack.spice
 .include $ROOT/bench/lib/package.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -19,11 +19,13 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 Vddlv vddlv 0 pwl(0 0 1u {vdd_lv})
 
 * REFERENCE AND PINS
-Vref vref_src 0 0.8
+* Test mode holds the reference at VREF_DC. The envelope input sits at 0.5 V, so a
+* reference taken from the wrong input moves the output off 1.6 V and the figure fails.
+Vref vref_src 0 0.5
 Rref vref_src vref_in 1k
 Vrefdc vref_dc_src 0 0.8
 Rrefdc vref_dc_src vref_dc 1k
-Vtest test_en_src 0 0
+Vtest test_en_src 0 pwl(0 0 1u {vdd})
 Rtest test_en_src test_en 100
 Vbuck buck_en_src 0 0
 Rbuck buck_en_src buck_en 100

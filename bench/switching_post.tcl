@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] lib measure.tcl]
 
 proc main {arguments} {
     set options [measure::parse_options $arguments {-start 2.5e-6 -powerup 2e-6 -target 1.6
-        -tolerance 0.03 -data {}}]
+        -tolerance 0.03 -data {} -clock_period 20e-9 -window_cycles 250 -output_delay 1.5e-9}]
     set start [dict get $options -start]
     set target [dict get $options -target]
     set path [dict get $options -data]
@@ -10,7 +10,8 @@ proc main {arguments} {
         set path [file join $::env(SIGNOFF_DIR) switching.dat]
     }
 
-    set data [measure::read_data $path {time vlx il vdd vout lx pvdd pgnd vss pgate ngate pdrive ndrive}]
+    set data [measure::read_data $path {time vlx il vdd vout lx pvdd pgnd vss pgate ngate pdrive ndrive
+        count count_done}]
     dict with data {}
 
     set stop [lindex $time end]
@@ -38,6 +39,17 @@ proc main {arguments} {
     set overshoot [expr {[measure::peak $time $vout [lindex $time 0] [dict get $options -powerup]] - $target}]
     set bounce [measure::peak_magnitude $time $vss $start $stop]
 
+    # EDGE COUNTER
+    # A window that cannot be read leaves a count of -1 and an error of 1000 edges.
+    set counter [dict create count -1 lx_edges -1 error 1000]
+    if {[catch {measure::counter_agreement $time $vlx $threshold $count $count_done \
+            [dict get $options -clock_period] [dict get $options -window_cycles] \
+            [dict get $options -output_delay] $start} result]} {
+        puts stderr "switching_post: $result"
+    } else {
+        set counter $result
+    }
+
     puts [format "fsw_mhz = %.4f" [expr {$frequency * 1e-6}]]
     puts [format "vout_v = %.4f" $vout_mean]
     puts [format "ripple_ma = %.3f" [expr {$ripple * 1e3}]]
@@ -48,6 +60,9 @@ proc main {arguments} {
     puts [format "stress_vgd_v = %.4f" $vgd]
     puts [format "vss_bounce_mv = %.3f" [expr {$bounce * 1e3}]]
     puts [format "powerup_overshoot_mv = %.2f" [expr {$overshoot * 1e3}]]
+    puts "count = [dict get $counter count]"
+    puts "lx_edges_in_count_window = [dict get $counter lx_edges]"
+    puts "count_error_edges = [dict get $counter error]"
 }
 
 if {[catch {main $argv} message]} {

@@ -210,3 +210,63 @@ Start-up fault blind to the drawn bias
 Bench time-outs on a loaded machine
    With other simulations running beside a whole sign-off run, three of the four switching runs passed their 15-minute time-out and the switching rows gave no value.
    The tracking and switching time-outs are now 40 minutes and those of loop, comp_delay and power 20 minutes.
+
+Edge counter
+------------
+
+Pin beside the ring's via stack
+   The first flow run placed CLK on Metal3 at the left edge, 0.1 um from the via stack that joins a Metal1 row to the TopMetal1 ring.
+   The detailed router spent 25 iterations on that one spacing error before it cleared, and routing took 136 s of the 208 s flow.
+   The pins are now kept to the top and bottom edges, where the ring has no via stacks, and routing takes 80 to 107 s with no error left.
+
+Hold slack at the fast Liberty corner
+   With a hold margin of 0.1 ns in the flow's repair, the routed counter kept 0.093 ns of hold slack at the fast corner with the 5% derate.
+   The margin is now 0.25 ns, which leaves 0.246 ns at the fast corner and 0.951 ns at the slow one, at a cost of 0.8 ns of setup slack at the slow corner (12.261 to 11.488 ns).
+
+First window of the bounds test
+   The bounds test expected four edges in every window of a 2 MHz train against 2 us windows, but the first window after reset release loses the synchroniser's latency and held three, so the RTL and the reference model agreed and the test failed.
+   The bounds are now judged from the second window on, and the first window is still checked against the model.
+
+Counted window in the switching post script
+   The post script first closed the LX window one clock period before the counter's last clock edge.
+   An edge sampled first by the window's second-to-last clock edge reaches the count two edges later, in the next window, so the window closes two periods before the last edge.
+   The tt run was not affected, because its nearest LX edge lies 0.21 us inside the window.
+
+A vector named done in the switching deck
+   ``let done = v(done_level)`` in the control section gave a vector of 6 points rather than the transient's length, and wrdata refused to write the table.
+   The column is named count_done.
+
+Clock of the co-simulation
+   A 50 MHz pulse source sliced by an adc_bridge tripled the time points of an 8 us test deck (12,433 against 4,263), because every corner of the pulse is a breakpoint.
+   The clock is a d_osc digital source, which leaves the analog time steps alone.
+
+Averaged model
+--------------
+
+Operating point of each analysis
+   The linear stage's characterisation first put all seven copies (response, impedance, class AB, headroom and slew) in one deck with an op, two AC runs and a transient.
+   Plain op failed on every copy set, and each analysis repeated the transient operating point, so the deck took 3 minutes at tt.
+   The regulating copies are now one deck with one op and one AC sweep from 10 kHz to 10 MHz (23 s), and the headroom and slew copies another with a transient only (17 s).
+
+Amperes in the coil at the start of the comparator deck
+   The comparator deck held its output at 1.6 V with a constant source while the supplies ramped from zero.
+   At t = 0 that source drove about 2 A back through the LX clamp into the unpowered PVDD, and the coil took some 10 us to shed it, so at slow and slow_cold the delay ramps found LX stuck high and printed the failing 1000 ns.
+   A start from the zero state (uic) instead stopped with "timestep too small" at the damping node at the fast corner.
+   The output source now ramps with the supplies, and the coil starts at zero at every corner.
+   The project's own comp_delay bench holds the same constant source but waits over 20 us before its first delay ramp, which hides it.
+
+A model parameter ignored without an error
+   The first model card named the class-AB bias i_class_ab while the model still had two older parameters for it, and ngspice only warned "unrecognized parameter" and ran on with their defaults.
+   Every run of the characterisation now fails on that warning.
+
+Reference file for the envelope
+   ngspice 45 refused ``pwl file=...`` on a voltage source, and a source that included 40,000 PWL points took 9.5 s for a 20 us run against 0.23 s for XSPICE's filesource, because of its per-point search and breakpoints.
+   The envelope deck reads the reference through filesource, whose lack of breakpoints needs the step limit held at the file's step.
+
+Delay search of the envelope error
+   The first error search took 15 s on 40,000 samples, because each coarse delay walked the whole reference.
+   The reference is now resampled once on a uniform grid for the coarse scan, and the fine stage is a golden-section search over the best coarse step (3.5 s).
+   A gain error also shifts the best-fit delay (gain 1 against twice the reference moved it from 40 to 42 ns), which is how the definition behaves with the mean kept.
+
+Loop gain data for the datasheet
+   ``wrdata loop_gain_$&index.dat`` failed with "no such variable" and wrote a file named ``loop_gain_``, and ``loop_gain_{$&index}.dat`` works.

@@ -27,7 +27,7 @@ Serious findings
      - A loop delay of 40 ns adds VDD td / L = 13 mA of overshoot to the ripple, so efficiency reads 3 to 4 points high in a model fed the static window.
      - serious
      - dI = 500 h / RS + VDD td / L, and RS is set from the measured delay.
-     - ``switching`` prints ``ripple_ma`` beside ``fsw_mhz``; the agreement row is pending with the model.
+     - ``switching`` prints ``ripple_ma`` beside ``fsw_mhz``. The model's ripple is 500 h / RS + VDD td / L from the measured window, sense gain and delay (``model`` prints ``param_ripple_ma``), and row ``model_agreement`` holds the model's efficiency to the transistors' at every corner.
    * - R3
      - The comparator delay was given for a step, but the sense node ramps at 0.015 to 0.04 mV/ns, so the real delay is 45 to 73 ns plus the driver.
      - serious
@@ -42,7 +42,7 @@ Serious findings
      - The 32 mA load swing is smaller than the ripple band, so the buck locks to one cycle per envelope period and its power share falls to 68 to 75%.
      - serious
      - buck_share is the mean inductor current over the mean load current; the power share is printed beside it.
-     - ``tracking`` prints ``buck_share_pct`` and ``buck_power_share_pct``.
+     - ``tracking`` prints ``buck_share_pct`` and ``buck_power_share_pct``. The model carries the lag as a first-order lag of the loop delay on the sensed current and a duty that only saturates outside the window; row ``model_agreement``.
    * - R6
      - Counting edges in a 5 us window reads a true 0.65 MHz as 0.8 MHz in some phases.
      - serious
@@ -100,7 +100,7 @@ Minor findings
      - The flow's slack figures were not named as the locked rows need them.
      - minor
      - Names follow the locked rows.
-     - Pending with the edge counter.
+     - ``counter_flow`` prints them for rows ``counter_setup_slow``, ``counter_hold_slow``, ``counter_setup_fast``, ``counter_hold_fast``, ``counter_derate`` and ``counter_route``.
    * - m6
      - The CPU budget left out several benches.
      - minor
@@ -115,7 +115,7 @@ Minor findings
      - The idle device of the output pair carries less than its idle current during the ripple.
      - minor
      - The model uses the operating bias.
-     - Pending with the model.
+     - The model averages the pMOS current of the geometric-mean class-AB law over the ripple triangle, with the bias taken from the linear deck's supply currents at i_lin of 0 and -25 mA; row ``model_agreement``.
 
 Cases from the second reading
 -----------------------------
@@ -143,7 +143,7 @@ Cases from the second reading
      - "Counts SW_LV edges" does not say which edges, so bounds set for one edge per cycle can be wrong by a factor of two, and a slow clock can miss edges.
      - serious
      - COUNT is the number of rising SW_LV edges after a two-flop synchroniser, it saturates, LO and HI are inclusive, and CLK must be at least four times the highest switching frequency.
-     - Pending ``edge_counter``, whose entry carries this rule.
+     - ``rtl/edge_counter.sv`` with rows ``counter_failures`` and ``counter_unknowns`` (edge trains of 0.5 to 4 MHz, counts at LO and HI and one beyond, saturation, back-to-back windows), project row ``counter_agreement`` in the switching bench; planted fault ``counter_both_edges`` must fail ``counter_failures``.
    * - C4
      - With BUCK_EN low, 10 uH against the LX capacitance forms a series resonance near 14 MHz, which can add a unity crossing with little phase margin that a coarse sweep steps over.
      - serious
@@ -178,7 +178,7 @@ The first transistor cut was read as a designer reads it at a review (every netl
      - With the VREF_DC path removed from test_mux, switching still passed, because both reference inputs sat at 0.8 V and no row held the output voltage.
      - serious
      - The switching bench selects VREF_DC at 0.8 V with VREF_IN at 0.5 V, and prints fsw = 0 unless the mean output lies within 30 mV of 1.6 V.
-     - Row ``switching_frequency``; planted fault ``mux_dc_path`` (the DC path wired to VREF_IN) fails it (1.0 V out, fsw 0 at tt); unit tests ``post-switching-off-target``, ``post-switching-above-target`` and ``post-switching-inside-tolerance``.
+     - Row ``switching_frequency``; unit tests ``post-switching-off-target``, ``post-switching-above-target`` and ``post-switching-inside-tolerance``. The quiescent bench also runs in test mode with the same two levels and prints a failing current unless the output lies within 0.1 V of 1.6 V, and the planted fault ``mux_dc_path`` (the DC path wired to VREF_IN) fails row ``quiescent_current`` there. It failed ``switching_frequency`` too (1.0 V out, fsw 0 at tt), but at four long switching runs for each CI run, so it now aims at the shorter bench.
    * - F4
      - Devices outside the model card's range: 16 um sinks and an 80 um start-up pull-up, a 200 um single-finger input pair in the comparator, 20 um fingers in the amplifier's input pair and 25 um fingers in the switches.
      - serious
@@ -193,7 +193,7 @@ The first transistor cut was read as a designer reads it at a review (every netl
      - The replica copies the output finger at 0.91 to 1.47 times at the slow corner, because its drain sits near ground.
      - minor
      - The model takes its sense gain from a bench, not from 1:500.
-     - ``sense`` bench of the drawn core prints ``gain_ratio``; the model is pending.
+     - ``sense`` bench of the drawn core prints ``gain_ratio``; the model bench measures the sense transresistance on replica_sense driven by lin_amp at +-25 mA (``param_sense_gain_ohm``). Planted fault ``sense_resistor_short`` (sense resistors at half length) moves it and fails row ``model_efficiency``.
    * - m10
      - The class-AB idle current spreads from 0.76 mA (slow_cold) to 2.40 mA (fast).
      - minor

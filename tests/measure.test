@@ -401,8 +401,17 @@ proc write_tracking {directory} {
             $vss {*}[lrange [stress_columns $times $lx] 2 end]]
 }
 
-proc write_switching {directory frequency stop {vout_level 1.6}} {
+# The counter closes its window with DONE at done_time, holding count from then on.
+# With the post's 20 ns clock and 250-cycle window, the counted edges of a 1.3 MHz train
+# from 0.2 us lie between 2.53 and 7.47 us: six of them.
+proc write_switching {directory frequency stop {vout_level 1.6} {count 6} {done_time 7.5115e-6}} {
     lassign [square_wave 0.2e-6 [expr {1.0 / $frequency}] 0.5 3.3 $stop] times vlx
+    set extra [list [expr {$done_time - 1e-12}] $done_time [expr {$done_time + 20e-9 - 1e-12}] \
+        [expr {$done_time + 20e-9}]]
+    set extra [lmap time $extra {if {$time >= $stop} continue; set time}]
+    set grid [lsort -real -unique [concat $times $extra]]
+    set vlx [measure::sample $times $vlx $grid]
+    set times $grid
     set period [expr {1.0 / $frequency}]
     set il [lmap time $times {
         set phase [expr {fmod($time - 0.2e-6 + 10 * $period, $period) / $period}]
@@ -413,10 +422,12 @@ proc write_switching {directory frequency stop {vout_level 1.6}} {
         expr {$time > 1e-6 && $time < 2e-6 ? $vout_level + 0.05 : $vout_level}
     }]
     set vss [lmap time $times {expr {$time > 5e-6 && $time < 5.5e-6 ? 0.015 : 0.0}}]
+    set done [lmap time $times {expr {$time >= $done_time && $time < $done_time + 20e-9 ? 1.0 : 0.0}}]
+    set counts [lmap time $times {expr {$time >= $done_time ? $count : 0}}]
     lassign [stress_columns $times $vlx] pvdd pgnd pgate ngate pdrive ndrive
     write_table [file join $directory switching.dat] \
-        {time vlx il vdd vout lx pvdd pgnd vss pgate ngate pdrive ndrive} \
-        [list $times $vlx $il $vdd $vout $vlx $pvdd $pgnd $vss $pgate $ngate $pdrive $ndrive]
+        {time vlx il vdd vout lx pvdd pgnd vss pgate ngate pdrive ndrive count count_done} \
+        [list $times $vlx $il $vdd $vout $vlx $pvdd $pgnd $vss $pgate $ngate $pdrive $ndrive $counts $done]
 }
 
 test post-tracking {tracking figures of a known run} -setup {
@@ -444,7 +455,7 @@ test post-switching {switching figures of a known run} -setup {
         [match_near {50.0 0.3} [dict get $figures ripple_ma]] [dict get $figures edges] \
         [dict get $figures vout_v] [dict get $figures stress_v] [dict get $figures vss_bounce_mv] \
         [dict get $figures powerup_overshoot_mv]
-} -result {0 {fsw_mhz vout_v ripple_ma edges stress_v stress_vds_v stress_vgs_v stress_vgd_v vss_bounce_mv powerup_overshoot_mv} 1 1 8 1.6000 3.4000 15.000 50.00}
+} -result {0 {fsw_mhz vout_v ripple_ma edges stress_v stress_vds_v stress_vgs_v stress_vgd_v vss_bounce_mv powerup_overshoot_mv count lx_edges_in_count_window count_error_edges} 1 1 8 1.6000 3.4000 15.000 50.00}
 
 test post-switching-off-target {an output 40 mV off 1.6 V prints no frequency} -setup {
     write_switching $work 1.3e6 10e-6 1.56
@@ -476,12 +487,62 @@ test post-switching-flat {an LX that never switches prints failing figures} -set
     set supply [lmap time $times {expr {3.3}}]
     set output [lmap time $times {expr {1.6}}]
     write_table [file join $work switching.dat] \
-        {time vlx il vdd vout lx pvdd pgnd vss pgate ngate pdrive ndrive} \
-        [list $times $zeros $zeros $supply $output $zeros $supply $zeros $zeros $zeros $zeros $zeros $zeros]
+        {time vlx il vdd vout lx pvdd pgnd vss pgate ngate pdrive ndrive count count_done} \
+        [list $times $zeros $zeros $supply $output $zeros $supply $zeros $zeros $zeros $zeros $zeros $zeros \
+            $zeros $zeros]
 } -body {
     lassign [run_post switching_post.tcl $work] status output
     lrange [list $status {*}[figure_lines $output]] 0 4
 } -result {0 {fsw_mhz = 0.0000} {vout_v = 1.6000} {ripple_ma = -1.000} {edges = 0}}
+
+# EDGE COUNTER
+test post-counter-agrees {a count equal to the LX edges in its window gives no error} -setup {
+    write_switching $work 1.3e6 9e-6
+} -body {
+    lassign [run_post switching_post.tcl $work] status output
+    list $status {*}[lrange [figure_lines $output] end-2 end]
+} -result {0 {count = 6} {lx_edges_in_count_window = 6} {count_error_edges = 0}}
+
+test post-counter-double {a count of both edges is off by the whole count} -setup {
+    write_switching $work 1.3e6 9e-6 1.6 12
+} -body {
+    lassign [run_post switching_post.tcl $work] status output
+    list $status {*}[lrange [figure_lines $output] end-2 end]
+} -result {0 {count = 12} {lx_edges_in_count_window = 6} {count_error_edges = 6}}
+
+test post-counter-low {a count below the edges reads as a positive error} -setup {
+    write_switching $work 1.3e6 9e-6 1.6 4
+} -body {
+    lassign [run_post switching_post.tcl $work] status output
+    lindex [figure_lines $output] end
+} -result {count_error_edges = 2}
+
+test post-counter-no-done {a window that never closes prints failing counter figures} -setup {
+    write_switching $work 1.3e6 9e-6 1.6 6 9.5e-6
+} -body {
+    lassign [run_post switching_post.tcl $work] status output
+    list $status {*}[lrange [figure_lines $output] end-2 end] [match_near {1.3 1e-4} [dict get \
+        [dict create {*}[string map {" = " " "} [join [figure_lines $output] " "]]] fsw_mhz]]
+} -result {0 {count = -1} {lx_edges_in_count_window = -1} {count_error_edges = 1000} 1}
+
+test post-counter-early {a window that opens before the switching window fails} -setup {
+    write_switching $work 1.3e6 9e-6 1.6 6 7.0e-6
+} -body {
+    lassign [run_post switching_post.tcl $work] status output
+    lindex [figure_lines $output] end
+} -result {count_error_edges = 1000}
+
+test counter-window {window limits from the rise of DONE} -body {
+    set times {0 7.5e-6 7.51e-6 7.52e-6 9e-6}
+    set done {0 0 0 1 1}
+    lmap value [measure::counter_window $times $done 20e-9 250 1.5e-9 2.5e-6] {
+        format %.4f [expr {$value * 1e6}]
+    }
+} -result {7.5150 2.5335 7.4735}
+
+test edges-between {an edge on the window's end counts, one on its start does not} -body {
+    measure::edges_between {1.0 2.0 3.0 4.0 5.0} 2.0 4.0
+} -result {3.0 4.0}
 
 test post-switching-short {a window shorter than 5 us fails} -setup {
     write_switching $work 1.3e6 7.2e-6

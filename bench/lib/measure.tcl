@@ -404,3 +404,48 @@ proc measure::switch_stress {columns} {
     return [list [worst_pair $columns $drain_source] [worst_pair $columns $gate_source] \
         [worst_pair $columns $gate_drain]]
 }
+
+# EDGE COUNTER
+
+proc measure::edges_between {edges t1 t2} {
+    set inside {}
+    foreach edge $edges {
+        if {$edge > $t1 && $edge <= $t2} {
+            lappend inside $edge
+        }
+    }
+    return $inside
+}
+
+# Counter window from the first rise of DONE after t1
+# DONE rises output_delay after the window's last clock edge. An edge reaches the count
+# two clock edges after the first one that samples it, so the counted edges lie between
+# the window's first clock edge and the clock edge two periods before its last.
+# Returns the first rise of DONE and the limits of the counted edges.
+proc measure::counter_window {times done clock_period window_cycles output_delay t1} {
+    set rises [rising_edges $times $done 0.5 $t1]
+    if {[llength $rises] == 0} {
+        error "DONE never rises after $t1 s"
+    }
+    set done_time [lindex $rises 0]
+    set last_sample [expr {$done_time - $output_delay}]
+    set first_sample [expr {$last_sample - ($window_cycles - 1) * $clock_period}]
+    if {$first_sample < $t1} {
+        error "the counter window starts at $first_sample s, before $t1 s"
+    }
+    return [list $done_time $first_sample [expr {$last_sample - 2 * $clock_period}]]
+}
+
+# Count latched at DONE against the LX edges in the same window
+proc measure::counter_agreement {times vlx threshold count done clock_period window_cycles output_delay t1} {
+    lassign [counter_window $times $done $clock_period $window_cycles $output_delay $t1] \
+        done_time window_start window_stop
+    set latched [value_at $times $count [expr {$done_time + $clock_period / 2}]]
+    if {abs($latched - round($latched)) > 0.1} {
+        error "COUNT reads $latched at DONE, not a whole number"
+    }
+    set latched [expr {round($latched)}]
+    set edges [edges_between [rising_edges $times $vlx $threshold $t1] $window_start $window_stop]
+    return [dict create count $latched lx_edges [llength $edges] \
+        error [expr {abs($latched - [llength $edges])}] window_start $window_start window_stop $window_stop]
+}

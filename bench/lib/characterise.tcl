@@ -1,0 +1,394 @@
+package require Tcl 8.6
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval characterise {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable pi [expr {acos(-1)}]
+    variable inductance 10e-6
+    variable coil_resistance 0.25
+    variable output_level 1.6
+    variable fit_frequency 5e6          ;# pole pair fitted where the 5 MHz envelope lives
+    variable inductance_frequency 3e6   ;# L_eff as the output_inductance row takes it
+    variable failing_delay_ns 1000
+}
+
+# COMPLEX ARITHMETIC
+# A complex number is a list {re im}.
+
+proc characterise::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc characterise::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0} {
+        return -code error "division by a complex zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] \
+                 [expr {($ai * $br - $ar * $bi) / $denominator}]]
+}
+
+proc characterise::cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+# PA load, 50 ohm || 100 pF
+proc characterise::load_impedance {frequency {resistance 50.0} {capacitance 100e-12}} {
+    variable pi
+    set omega_rc [expr {2 * $pi * $frequency * $resistance * $capacitance}]
+    return [cdiv [list $resistance 0.0] [list 1.0 $omega_rc]]
+}
+
+# POLE PAIR
+# The stage's own response H_int = H (Z_L + Z_out) / Z_L, normalised to its DC gain,
+# gives 1 / H = 1 - (f / f0)^2 + j f / (f0 q) at one frequency.
+proc characterise::pole_pair {frequency response impedance dc_gain} {
+    set load [load_impedance $frequency]
+    set internal [cmul $response [cdiv [cadd $load $impedance] $load]]
+    set normalised [cdiv $internal [list $dc_gain 0.0]]
+    lassign [cdiv {1.0 0.0} $normalised] real imaginary
+    if {$real >= 1.0 || $imaginary <= 0.0} {
+        return -code error [format "no pole pair fits 1/H = %.4f%+.4fj at %.3g Hz" \
+            $real $imaginary $frequency]
+    }
+    set f0 [expr {$frequency / sqrt(1.0 - $real)}]
+    set q [expr {$frequency / ($f0 * $imaginary)}]
+    return [list $f0 $q]
+}
+
+# CLASS AB
+# The pMOS output current for an output current i under the geometric-mean law
+# i_p i_n = ib^2.
+proc characterise::pmos_current {current bias} {
+    return [expr {$current / 2.0 + sqrt($current * $current / 4.0 + $bias * $bias)}]
+}
+
+# The stage's supply current is a fixed part plus the pMOS current. Its drop from
+# the idle point to a sinking point fixes the bias, found by bisection.
+proc characterise::class_ab_bias {idle_current idle_supply sink_current sink_supply} {
+    if {$sink_current >= $idle_current} {
+        return -code error "the sinking point ($sink_current A) is not below the idle point ($idle_current A)"
+    }
+    set drop [expr {$idle_supply - $sink_supply}]
+    set low 1e-7
+    set high 0.1
+    set residual_low [expr {[pmos_current $idle_current $low] - [pmos_current $sink_current $low] - $drop}]
+    set residual_high [expr {[pmos_current $idle_current $high] - [pmos_current $sink_current $high] - $drop}]
+    if {$residual_low * $residual_high > 0} {
+        return -code error [format "no class-AB bias explains a supply drop of %.4g A" $drop]
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set residual [expr {[pmos_current $idle_current $middle] - [pmos_current $sink_current $middle] - $drop}]
+        if {$residual * $residual_low > 0} {
+            set low $middle
+            set residual_low $residual
+        } else {
+            set high $middle
+        }
+    }
+    set bias [expr {($low + $high) / 2.0}]
+    set fixed [expr {$idle_supply - [pmos_current $idle_current $bias]}]
+    return [list $bias $fixed]
+}
+
+# LOOP DELAY
+# Each overshoot of the ripple is the coil's slope during its own edge's delay: the
+# top one rises at (VDD - VOUT) / L until LX falls, the bottom one falls at VOUT / L
+# until LX rises. The model's single delay gives the same sum.
+proc characterise::effective_delay {rise_delay fall_delay supply {output {}}} {
+    variable output_level
+    if {$output eq ""} {
+        set output $output_level
+    }
+    return [expr {(($supply - $output) * $fall_delay + $output * $rise_delay) / $supply}]
+}
+
+# SWITCHING CHARGE
+# The stage's loss less its static part and the conduction in both switches at
+# equal duty, for each cycle
+proc characterise::switch_energy {loss static square ron_p ron_n frequency} {
+    set conduction [expr {$square * ($ron_p + $ron_n) / 2.0}]
+    return [expr {max(0.0, ($loss - $static - $conduction) / $frequency)}]
+}
+
+# DECKS
+# Each deck is written into its own folder below the run's, with the run's models
+# and cells included after its title line.
+proc characterise::write_deck {template folder {extra_osdi {}} {substitutions {}}} {
+    variable root
+    if {![file readable $template]} {
+        return -code error "cannot read deck $template"
+    }
+    set text [read [set channel [open $template]]][close $channel]
+    set text [string map [concat [list {$ROOT} $root {$PDK_ROOT} $::env(PDK_ROOT)] $substitutions] $text]
+    set lines [split $text \n]
+    set includes {}
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {[info exists ::env($name)] && $::env($name) ne ""} {
+            lappend includes ".include $::env($name)"
+        }
+    }
+    set deck [join [concat [lrange $lines 0 0] $includes [lrange $lines 1 end]] \n]
+
+    file mkdir $folder
+    set path [file join $folder run.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+
+    set init {}
+    set kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {[llength $includes] > 0} {
+        if {![file readable $kit_init]} {
+            return -code error "cannot read $kit_init"
+        }
+        append init [read [set channel [open $kit_init]]][close $channel] \n
+    }
+    foreach osdi $extra_osdi {
+        append init "osdi '$osdi'\n"
+    }
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel $init
+    close $channel
+    return $path
+}
+
+# Figures printed as "name = number"; a name printed twice keeps its last value.
+proc characterise::printed_figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {[string is double -strict $value]} {
+                dict set figures $name $value
+            }
+        }
+    }
+    return $figures
+}
+
+proc characterise::run_deck {template folder required {extra_osdi {}} {substitutions {}}} {
+    set path [write_deck $template $folder $extra_osdi $substitutions]
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set env_pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set ::env(PDK) ihp-sg13g2
+    set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    cd $here
+    set text [read [set channel [open $log]]][close $channel]
+    if {$failed} {
+        return -code error "ngspice failed on [file tail $template]: $message"
+    }
+    foreach pattern {{^Error} {timestep too small} {simulation interrupted} {unrecognized parameter}} {
+        if {[regexp -line -nocase $pattern $text]} {
+            return -code error "ngspice reported '$pattern' on [file tail $template], see $log"
+        }
+    }
+    set figures [printed_figures $text]
+    foreach name $required {
+        if {![dict exists $figures $name]} {
+            return -code error "[file tail $template] printed no $name, see $log"
+        }
+    }
+    return $figures
+}
+
+# CHARACTERISATION
+proc characterise::blocks {folder} {
+    variable root
+    variable inductance_frequency
+    variable fit_frequency
+    variable failing_delay_ns
+    set decks [file join $root bench model]
+    set supply $::env(SIGNOFF_VDD)
+    set parameters [dict create]
+
+    # Comparator
+    set comparator [run_deck [file join $decks comparator.spice] [file join $folder comparator] \
+        {window_mv delay_rise_ns delay_fall_ns}]
+    dict with comparator {}
+    if {$window_mv <= 0 || $delay_rise_ns >= $failing_delay_ns || $delay_fall_ns >= $failing_delay_ns} {
+        return -code error "comparator: window $window_mv mV, delays $delay_rise_ns and $delay_fall_ns ns"
+    }
+    dict set parameters window [expr {$window_mv * 1e-3}]
+    dict set parameters delay [effective_delay [expr {$delay_rise_ns * 1e-9}] \
+        [expr {$delay_fall_ns * 1e-9}] $supply]
+
+    # Linear stage, small signal and class AB
+    set linear [run_deck [file join $decks linear.spice] [file join $folder linear] \
+        {op_ok ilin_idle_a ilin_source_a ilin_sink_a supply_idle_a supply_source_a
+         supply_sink_a sense_source_v sense_sink_v}]
+    dict with linear {}
+    if {$op_ok != 1} {
+        return -code error "linear: the copies do not regulate at 1.6 V"
+    }
+    set sense_gain [expr {($sense_source_v - $sense_sink_v) / ($ilin_source_a - $ilin_sink_a)}]
+    if {$sense_gain <= 0} {
+        return -code error "linear: sense gain $sense_gain V/A"
+    }
+    dict set parameters sense_gain $sense_gain
+    lassign [class_ab_bias $ilin_idle_a $supply_idle_a $ilin_sink_a $supply_sink_a] bias fixed
+    dict set parameters i_class_ab $bias
+    dict set parameters class_ab_check [expr {$fixed + [pmos_current $ilin_source_a $bias] - $supply_source_a}]
+
+    set table [read_sweep [file join $folder linear linear_ac.dat] {h_re h_im z_re z_im}]
+    set frequencies [dict get $table time]
+    set index_low 0
+    set index_fit [nearest_index $frequencies $fit_frequency]
+    set index_inductance [nearest_index $frequencies $inductance_frequency]
+    set dc_gain [lindex [dict get $table h_re] $index_low]
+    set response [list [lindex [dict get $table h_re] $index_fit] [lindex [dict get $table h_im] $index_fit]]
+    set impedance [list [lindex [dict get $table z_re] $index_fit] [lindex [dict get $table z_im] $index_fit]]
+    lassign [pole_pair [lindex $frequencies $index_fit] $response $impedance $dc_gain] f0 q
+    dict set parameters gain $dc_gain
+    dict set parameters f0 $f0
+    dict set parameters q $q
+    dict set parameters r_out [expr {max(0.0, [lindex [dict get $table z_re] $index_low])}]
+    dict set parameters l_eff [expr {[lindex [dict get $table z_im] $index_inductance]
+        / (2 * acos(-1) * [lindex $frequencies $index_inductance])}]
+
+    # Linear stage, large signal
+    set large [run_deck [file join $decks large.spice] [file join $folder large] \
+        {top_v bottom_v rail_v slew_up_v_per_s slew_down_v_per_s}]
+    dict with large {}
+    if {$slew_up_v_per_s <= 0 || $slew_down_v_per_s <= 0} {
+        return -code error "large: no slope measured"
+    }
+    dict set parameters headroom_p [expr {max(0.0, $rail_v - $top_v)}]
+    dict set parameters headroom_n [expr {max(0.0, $bottom_v)}]
+    dict set parameters slew_up $slew_up_v_per_s
+    dict set parameters slew_down $slew_down_v_per_s
+
+    # Power stage
+    set power [run_deck [file join $decks power.spice] [file join $folder power] \
+        {ron_p_ohm ron_n_ohm stage_loss_mw static_loss_mw coil_square_a2}]
+    dict with power {}
+    if {$ron_p_ohm <= 0 || $ron_n_ohm <= 0 || $stage_loss_mw <= 0} {
+        return -code error "power: Ron $ron_p_ohm and $ron_n_ohm ohm, loss $stage_loss_mw mW"
+    }
+    dict set parameters ron_p $ron_p_ohm
+    dict set parameters ron_n $ron_n_ohm
+    dict set parameters e_switch [switch_energy [expr {$stage_loss_mw * 1e-3}] \
+        [expr {$static_loss_mw * 1e-3}] $coil_square_a2 $ron_p_ohm $ron_n_ohm 2e6]
+
+    # Whole macro at rest
+    set quiescent [run_deck [file join $root bench quiescent.spice] [file join $folder quiescent] {iq_ma vout_v}]
+    set iq_ma [dict get $quiescent iq_ma]
+    if {$iq_ma >= 1000 || $iq_ma <= 0} {
+        return -code error "quiescent: the output does not regulate"
+    }
+    dict set parameters i_quiescent [expr {$iq_ma * 1e-3}]
+    return $parameters
+}
+
+# An AC table of wrdata, whose scale column is the frequency
+proc characterise::read_sweep {path names} {
+    if {![file readable $path]} {
+        return -code error "cannot read $path"
+    }
+    set text [read [set channel [open $path]]][close $channel]
+    if {![regexp {^\s*frequency\s} $text]} {
+        return -code error "$path does not start with a frequency column"
+    }
+    regsub {^(\s*)frequency} $text {\1time} text
+    set copy $path.table
+    set channel [open $copy w]
+    puts -nonewline $channel $text
+    close $channel
+    return [measure::read_data $copy $names 5]
+}
+
+proc characterise::nearest_index {values target} {
+    set best 0
+    set distance Inf
+    set index 0
+    foreach value $values {
+        if {abs($value - $target) < $distance} {
+            set distance [expr {abs($value - $target)}]
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
+# MODEL
+proc characterise::model_card {parameters} {
+    variable inductance
+    variable coil_resistance
+    set names {gain f0 q slew_up slew_down headroom_p headroom_n r_out l_eff window sense_gain
+        delay ron_p ron_n i_quiescent i_class_ab e_switch}
+    set card [format ".model leotrack_model leotrack_avg (inductance=%.6g r_coil=%.6g" $inductance $coil_resistance]
+    foreach name $names {
+        append card "\n+ $name=[format %.6g [dict get $parameters $name]]"
+    }
+    append card ")\n"
+    return $card
+}
+
+# The model is compiled into the run's own folder, so no run reads another's.
+proc characterise::compile_model {folder} {
+    variable root
+    file mkdir $folder
+    set osdi [file join $folder leotrack.osdi]
+    if {[catch {exec openvaf [file join $root model leotrack.va] -o $osdi 2>@1} message]} {
+        return -code error "openvaf failed: $message"
+    }
+    if {![file exists $osdi]} {
+        return -code error "openvaf wrote no $osdi"
+    }
+    return $osdi
+}
+
+proc characterise::run_model {template folder parameters osdi {substitutions {}}} {
+    file mkdir $folder
+    set channel [open [file join $folder model_card.spice] w]
+    puts $channel ".param vdd=$::env(SIGNOFF_VDD)"
+    puts -nonewline $channel [model_card $parameters]
+    close $channel
+    set saved_header [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}]
+    set saved_netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}]
+    set ::env(SIGNOFF_HEADER) ""
+    set ::env(SIGNOFF_NETLIST) ""
+    set code [catch {run_deck $template $folder {model_run} [list $osdi] $substitutions} result]
+    set ::env(SIGNOFF_HEADER) $saved_header
+    set ::env(SIGNOFF_NETLIST) $saved_netlist
+    return -code $code $result
+}
+
+# Figures of the parameters, in the units that the datasheet prints
+proc characterise::print_parameters {parameters} {
+    variable pi
+    set rows {
+        param_window_mv window 1e3
+        param_delay_ns delay 1e9
+        param_sense_gain_ohm sense_gain 1
+        param_gain gain 1
+        param_f0_mhz f0 1e-6
+        param_q q 1
+        param_slew_up_v_per_us slew_up 1e-6
+        param_slew_down_v_per_us slew_down 1e-6
+        param_headroom_p_v headroom_p 1
+        param_headroom_n_v headroom_n 1
+        param_r_out_ohm r_out 1
+        param_leff_nh l_eff 1e9
+        param_ron_p_ohm ron_p 1
+        param_ron_n_ohm ron_n 1
+        param_iq_ma i_quiescent 1e3
+        param_class_ab_ma i_class_ab 1e3
+        param_class_ab_check_ma class_ab_check 1e3
+        param_switch_energy_nj e_switch 1e9
+    }
+    foreach {figure name scale} $rows {
+        puts [format "%s = %.5g" $figure [expr {[dict get $parameters $name] * $scale}]]
+    }
+    set ripple [expr {[dict get $parameters window] / [dict get $parameters sense_gain]
+        + $::env(SIGNOFF_VDD) * [dict get $parameters delay] / $characterise::inductance}]
+    puts [format "param_ripple_ma = %.4g" [expr {$ripple * 1e3}]]
+}

@@ -1,0 +1,122 @@
+// Averaged model of the leotrack supply modulator, parameters from block simulations
+`include "disciplines.vams"
+`include "constants.vams"
+
+module leotrack_avg(vdd, vss, vref, vout, lx);
+    inout vdd, vss, vref, vout, lx;
+    electrical vdd, vss, vref, vout, lx;
+    electrical y, w, lin, sense;
+
+    // LINEAR STAGE
+    parameter real gain = 2.0;               // feedback divider
+    parameter real f0 = 20e6 from (0:inf);   // closed-loop pole pair
+    parameter real q = 0.7 from (0:inf);
+    parameter real slew_up = 100e6 from (0:inf);   // V/s at the output
+    parameter real slew_down = 100e6 from (0:inf);
+    parameter real headroom_p = 0.3 from [0:inf);  // below VDD at 50 mA sourced
+    parameter real headroom_n = 0.3 from [0:inf);  // above VSS at 50 mA sunk
+    parameter real r_out = 0.1 from [0:inf);       // closed-loop output impedance
+    parameter real l_eff = 50e-9 from [0:inf);
+
+    // BUCK AND LOOP
+    parameter real window = 12.5e-3 from (0:inf);      // comparator window, V at its input
+    parameter real sense_gain = 0.34 from (0:inf);     // sense voltage per ampere of i_lin
+    parameter real delay = 40e-9 from (0:inf);         // threshold-to-LX delay
+    parameter real inductance = 10e-6 from (0:inf);
+    parameter real r_coil = 0.25 from [0:inf);
+    parameter real ron_p = 1.0 from [0:inf);
+    parameter real ron_n = 0.7 from [0:inf);
+
+    // SUPPLY CURRENT
+    parameter real i_quiescent = 3e-3 from [0:inf);   // whole macro, BUCK_EN low, 1.6 V
+    parameter real i_class_ab = 1.4e-3 from (0:inf);  // output pair, i_p * i_n = i_class_ab^2
+    parameter real e_switch = 0.5e-9 from [0:inf);    // gate and LX charge per cycle
+
+    real vsupply, target, rate, slope_limit, top, bottom, v_lin;
+    real i_lin, i_coil, i_window, ripple, x, t, duty, r_on;
+    real pull_lo, pull_hi, source_avg, frequency, i_supply;
+
+    // Class-AB pMOS current at output current z, integrated over z (closed form of
+    // the geometric-mean law)
+    analog function real pmos_integral;
+        input z, ib;
+        real z, ib, s;
+        begin
+            s = sqrt(z * z / 4 + ib * ib);
+            pmos_integral = z * z / 4 + z * s / 2 + ib * ib * ln(z / 2 + s);
+        end
+    endfunction
+
+    // Smooth ramp, log(1 + exp(u)) with its tail written out
+    analog function real softplus;
+        input u;
+        real u;
+        begin
+            if (u > 30)
+                softplus = u;
+            else
+                softplus = ln(1 + exp(u));
+        end
+    endfunction
+
+    analog begin
+        vsupply = V(vdd, vss);
+
+        // SENSED CURRENT
+        // The comparator sees i_lin through the replica and its own delay, modelled as
+        // a first-order lag because the model may carry no event or delay line.
+        i_lin = I(lin, vout);
+        i_coil = -I(lx, vss);
+        I(sense, vss) <+ V(sense, vss) + delay * ddt(V(sense, vss)) - i_lin;
+
+        // RIPPLE
+        i_window = window / sense_gain;
+        ripple = i_window + vsupply * delay / inductance;
+
+        // DUTY
+        // The hysteretic loop drives the coil at full slope once i_lin leaves the window
+        // and holds the duty at VOUT / VDD inside it. The blend is smooth and equals
+        // VOUT / VDD at zero sensed current.
+        x = 2 * V(sense, vss) / i_window;
+        t = tanh(x);
+        duty = (V(vout, vss) + t * ((vsupply - V(vout, vss)) * (1 + t) / 2
+               + V(vout, vss) * (1 - t) / 2)) / max(vsupply, 0.1);
+        duty = min(max(duty, 0), 1);
+        r_on = duty * ron_p + (1 - duty) * ron_n;
+        V(lx, vss) <+ duty * vsupply - r_on * i_coil;
+
+        // LINEAR STAGE
+        // Two poles, with the slew limit on the state that carries the slope. The states
+        // are scaled by 1 ns so that their residuals stay near a milliampere.
+        target = gain * V(vref, vss);
+        rate = 2 * `M_PI * f0 * V(w, vss);
+        slope_limit = (slew_up + slew_down) / 2 + (slew_up - slew_down) / 2 * tanh(rate / 1e6);
+        I(y, vss) <+ 1e-9 * (ddt(V(y, vss)) - slope_limit * tanh(rate / slope_limit));
+        I(w, vss) <+ 1e-9 * (ddt(V(w, vss)) - 2 * `M_PI * f0 * (target - V(y, vss) - V(w, vss) / q));
+
+        // Headroom
+        top = vsupply - headroom_p;
+        bottom = headroom_n;
+        pull_hi = 0.02 * softplus((V(y, vss) - top) / 0.02);
+        pull_lo = 0.02 * softplus((bottom - V(y, vss)) / 0.02);
+        v_lin = V(y, vss) - pull_hi + pull_lo;
+
+        // Output impedance of the closed loop
+        V(lin, vss) <+ v_lin;
+        V(lin, vout) <+ r_out * I(lin, vout) + l_eff * ddt(I(lin, vout));
+
+        // SUPPLY CURRENT
+        // The pMOS current of the output pair averaged over the ripple triangle, which
+        // is its operating bias, plus the macro's other bias, the coil's input current,
+        // the ripple's conduction loss and the switching charge. The quiescent current
+        // already holds the pair's idle current, which is taken out.
+        source_avg = (pmos_integral(i_lin + ripple / 2, i_class_ab)
+                      - pmos_integral(i_lin - ripple / 2, i_class_ab)) / ripple;
+        frequency = max(V(vout, vss) * (vsupply - V(vout, vss)), 0)
+                    / (max(vsupply, 0.1) * inductance * ripple);
+        i_supply = i_quiescent - i_class_ab + source_avg + duty * i_coil
+                   + ripple * ripple / 12 * (r_coil + r_on) / max(vsupply, 0.1)
+                   + frequency * e_switch;
+        I(vdd, vss) <+ i_supply;
+    end
+endmodule

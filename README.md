@@ -31,7 +31,8 @@ The rows of the drawn core alone come from `signoff run signoff/leotrack_core.to
 The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, 85 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, -40 C).
 "Extracted core" means that hyst_comp, replica_sense and bias run on their extracted layouts while test_mux, lin_amp and power_stage stay schematic with estimated wire loads.
 Hysteresis, offset and the sense gain also run 30 fixed-seed mismatch samples at each corner.
-The model rows, the edge counter and the datasheet are not built yet, and `signoff/pending` lists them.
+The model rows and the datasheet are not built yet, and `signoff/pending` lists them.
+The edge counter was added after that run, and its figures are in its own section below.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -149,10 +150,112 @@ Each cell has an nMOS and resistor row in a ptap1 ring and a pMOS row in an ntap
 
 The picture was drawn by `make layout-png`.
 
+## Edge counter
+
+The edge counter in `rtl/edge_counter.sv` is the only logic of leotrack, built on the kit's 1.2 V sg13g2 standard cells and supplied from VDD_LV.
+It counts the rising edges of SW_LV over a window of WIN cycles of a bench clock.
+SW_LV passes a two-flop synchroniser, and an edge counts where the synchronised line goes from low to high.
+At the last cycle of each window COUNT takes the window's count, IN_RANGE is set if LO <= COUNT <= HI, and DONE is high for one clock cycle.
+The next window begins on the following cycle, so back-to-back windows lose no cycle and no edge.
+The count saturates at 255 and never wraps.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLK | input | 1 | Bench clock, 50 MHz in the flow and the switching bench |
+| RST_N | input | 1 | Reset, active low, asserted asynchronously and released on a CLK cycle |
+| SW_LV | input | 1 | Comparator state, asynchronous to CLK |
+| WIN | input | 16 | Window length in CLK cycles (0 gives 65536) |
+| LO | input | 8 | Lower bound, inclusive |
+| HI | input | 8 | Upper bound, inclusive |
+| COUNT | output | 8 | Rising SW_LV edges in the last complete window, saturating at 255 |
+| DONE | output | 1 | High for one CLK cycle when COUNT and IN_RANGE take a new window |
+| IN_RANGE | output | 1 | LO <= COUNT <= HI for the last complete window |
+
+WIN, LO and HI are held static while the counter runs, and reset clears every output.
+The synchroniser holds the inverted line, so that its reset state reads high and a SW_LV that is already high at reset release is not counted.
+An edge is sampled by the first clock edge after it and reaches the count two clock edges later, so an edge that arrives in the last two cycles of a window counts in the next one.
+
+### Clock requirement
+
+CLK must run at least four times the highest switching frequency, which is 14 MHz for the specification's 3.5 MHz.
+Each high and each low phase of SW_LV must also last longer than one CLK period, so that the synchroniser samples it at least once.
+At 14 MHz that holds for duty cycles of 25 to 75% at 3.5 MHz, while the modulator's duty cycle (VOUT over VDD) runs from 22 to 80%.
+The design clock is therefore 50 MHz, which counts exactly for phases down to 20 ns.
+
+### Verification
+
+| Check | How | Row |
+|---|---|---|
+| Function | `tests/counter/edge_counter_tb.sv` in Icarus, run by `bench/counter_sim.tcl` (`make counter`) | `counter_failures` |
+| Known outputs after reset | The same testbench, which counts every x or z output bit from the first reset on | `counter_unknowns` |
+| Timing and routing | `flow/run.tcl` (`make flow`) through the stock OpenROAD flow, then STA of the routed counter | `counter_setup_slow`, `counter_hold_slow`, `counter_setup_fast`, `counter_hold_fast`, `counter_derate`, `counter_route` |
+| Counting in the whole circuit | Co-simulation in the switching bench | `counter_agreement` |
+| Bench sensitivity | Planted fault `tests/faults/counter_both_edges.patch`, which counts both edges | `counter_failures` must fail |
+
+The testbench checks every window against a reference model that places each edge by its time against the recorded clock edges, not by the RTL's registers.
+Its tests use edge trains of 0.5, 1, 2, 3, 3.5 and 4 MHz with random phase, period and duty (fixed seeds, each named after its test), six back-to-back windows each.
+Further tests hold counts exactly at LO and at HI and one beyond each, saturate the count (about 280 edges against HI of 255 and 254), run windows of one and two cycles and of 65536 cycles, and count 3.5 MHz at a 14 MHz clock.
+The reset test checks that reset alone clears the outputs before any clock edge, that a line high at reset release is not counted, and that a reset in mid-window clears the outputs.
+
+The flow runs at 50 MHz with CORNERS = slow fast (the kit's 1.08 V, 125 C and 1.32 V, -40 C Liberty), 0.25 ns of clock uncertainty and a derate of 5% (early 0.95, late 1.05).
+SW_LV is a false path into the first synchroniser stage, and the other inputs and the outputs take 20% of the period as external delay.
+The STA loads one Liberty corner at a time with the OpenRCX parasitics of the routed layout, and fails if the derate does not move the slack.
+The flow builds in `build/flow` and took 3 to 4 minutes on this machine.
+
+In the switching bench, SW_LV drives an sg13g2_buf_1 as before, and the buffer's output is sliced at VDD_LV / 2 into ngspice's d_cosim, which runs the RTL in Icarus with WIN = 250 on a 50 MHz digital clock.
+The bench compiles the RTL into its run folder before the transient, so no compiled model is kept in the repository.
+Reset is released at 2.51 us and the window closes at 7.51 us, inside the switching window.
+The post script rebuilds the window from the rise of DONE and counts the rising LX edges between its first clock edge and the clock edge two periods before its last, which is where the synchroniser places the counted edges.
+
+| Figure | Bench, corner | Value |
+|---|---|---|
+| Testbench failures | counter_sim | 0 |
+| Unknown output bits after reset | counter_sim | 0 |
+| Setup slack, slow / fast Liberty, 5% derate | counter_flow | 11.488 / 13.974 ns |
+| Hold slack, slow / fast Liberty, 5% derate | counter_flow | 0.951 / 0.246 ns |
+| Routing violations | counter_flow | 0 |
+| COUNT against rising LX edges in its window | switching, tt | 8 against 8 |
+
+These come from `signoff sim` of each bench, the switching bench at tt only, and not from a whole sign-off run.
+The routed counter has 461 standard cells (37 flip-flops) in a 160 x 160 um die, whose 124 x 121 um core sits inside the platform's 17.5 um margin for the power ring.
+The planted fault makes the testbench report 85 failures.
+
+## Averaged model
+
+`model/leotrack.va` is an averaged model of the whole modulator in Verilog-A, with no events, compiled by OpenVAF.
+Its pins are VDD, VSS, the reference, VOUT and LX, and the 10 uH coil and the PA stay in the testbench as on the transistor benches.
+
+- The linear stage is a pole pair (f0, q) on twice the reference, with its slope held to the measured slew rates and its output held within the measured headroom of each rail, behind the closed-loop output impedance r_out + s L_eff.
+- The buck drives LX with an averaged duty.
+  The sensed linear-stage current passes a first-order lag of the loop delay, and the duty moves smoothly from 0 to 1 as that current crosses the window, with VOUT / VDD at its centre.
+  The coil therefore slews at its full slope outside the window, as the hysteretic loop does.
+- The supply current is the quiescent current less the output pair's idle current, plus the pMOS current of the output pair averaged over the ripple triangle (geometric-mean class-AB law, which gives its operating bias and the VDD dI / 8 ripple loss), the coil's input current, the ripple's conduction loss in the switches and the coil, and the switching charge at f = VOUT (VDD - VOUT) / (VDD L dI).
+- The ripple is dI = h / k + VDD td / L, with the window h, the sense transresistance k and the delay td as measured.
+
+Every parameter comes from block simulations at the corner of the run, through the same netlists as the sign-off (the drawn core extracted).
+The decks are in `bench/model/`, and `bench/lib/characterise.tcl` turns their figures into parameters.
+
+| Parameter | Deck | How it is taken |
+|---|---|---|
+| window, delay | comparator | Window from a 2 mV/us triangle; threshold-to-LX delay on a 0.04 mV/ns ramp in both directions, weighted by the slope of each overshoot at 1.6 V |
+| sense_gain | linear | Sense voltage over i_lin between +25 and -25 mA, on replica_sense driven by lin_amp's output pair |
+| i_class_ab | linear | Class-AB bias that explains the supply-current drop from i_lin = 0 to -25 mA; the +25 mA point is printed as a check |
+| gain, f0, q | linear | DC gain at 10 kHz, and the pole pair that fits the closed-loop response at 5 MHz once the output impedance into the PA is taken out |
+| r_out, l_eff | linear | Output impedance at 10 kHz, and its reactance at 3.2 MHz over omega |
+| slew_up, slew_down, headroom_p, headroom_n | large | Steepest output slope for a 0.4 to 1.2 V reference step, and the output at each rail with 50 mA sourced or sunk |
+| ron_p, ron_n, e_switch | power | Switch drops at 50 mA, and the stage's loss at 2 MHz less its static part and the conduction, for each cycle |
+| i_quiescent | quiescent bench | The whole macro with BUCK_EN low at 1.6 V |
+
+The `model` bench characterises, prints every parameter as `param_*`, and runs the model on the 20-tone envelopes of 5 and 10 MHz and on the tracking bench's 1 MHz sine.
+The 20-tone envelope (`bench/lib/envelope.tcl`) has tones at (k - 9.5) B / 19 for k = 0 to 19 with phases from a fixed linear congruential generator whose seed, 12, is the first that gives a peak-to-average power ratio within 0.05 dB of 7.5 dB (7.45 dB).
+Its magnitude is scaled to 0.4 + 0.8 |x| / max|x| volts, held at its mean for 2 us and run for three periods, and the error is taken over the last two after the best-fit delay (mean not removed).
+The `agreement` bench characterises again, runs the model and the transistors on the tracking bench's conditions, and prints both efficiencies and their gap.
+No parameter is adjusted to the envelope or efficiency figures.
+
 ## Sign-off
 
 The project is judged by `signoff`, a tool that the project needs but does not contain.
-It must be on the PATH together with ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`.
+It must be on the PATH together with ngspice 45 (with its Icarus Verilog co-simulation library), KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD, with the IHP SG13G2 kit under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`.
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of what is not met or not built yet.
 
@@ -161,10 +264,11 @@ The two commands for a first look:
     make sim     # the tracking bench at the typical corner, printing its figures
     make test    # the Tcl unit tests, the drawn core, then sign-off on both configurations
 
-`make BENCH` runs any other bench at the typical corner (tracking, switching, quiescent, hysteresis, offset, loop, startup, comp_delay, power), `make plots` draws the tracking and switching plots into `doc/`, and `make layout-png` redraws the picture of the drawn core.
+`make BENCH` runs any other bench at the typical corner (tracking, switching, quiescent, hysteresis, offset, loop, startup, comp_delay, power, model, agreement), `make osdi` compiles the model into `build/model`, `make counter` runs the edge counter's testbench, `make flow` places and routes the counter and times it, `make plots` draws the tracking and switching plots into `doc/`, and `make layout-png` redraws the picture of the drawn core.
 `make crossed` runs each block's shortest bench at three crossed corners outside CI and writes `doc/crossed_corners.rst` (see below).
+`make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the folders of a whole sign-off run (`MODELS_RUN` and `CORE_RUN`, by default `build/signoff/leotrack` and `build/signoff/leotrack_core`), and RUN names that run in the text.
 The CI entry point is `.ci/run`.
-It installs Tcl, tcllib and make from Debian and needs gnuplot only for `make plots`.
+It installs Tcl, tcllib and make from Debian and needs gnuplot only for `make plots` and `make datasheet`.
 
 ## Crossed corners
 
@@ -182,9 +286,12 @@ The whole-modulator benches (tracking, switching) were not run at the crossings.
 |---|---|
 | `circuits/` | The blocks and the top level |
 | `layout/` | The KLayout script of the drawn core and the one that draws its picture |
-| `bench/` | ngspice testbenches, one for each figure prefix, their Tcl post scripts, and the bond-wire model |
-| `bench/lib/measure.tcl` | Measurement library: tracking error with best-fit delay, energy-corrected efficiency, edge frequency, ripple, peaks and switch stress |
+| `bench/` | ngspice testbenches, one for each figure prefix, their Tcl post scripts, the bond-wire model, the counter's co-simulation wrapper and the script of its Icarus bench |
+| `bench/lib/measure.tcl` | Measurement library: tracking error with best-fit delay, energy-corrected efficiency, edge frequency, ripple, peaks, switch stress and the counter's window |
 | `signoff/` | `leotrack.toml` (benches, cells and the project's own rows), `leotrack_core.toml` (the drawn core), the locked limits files, and `pending` |
 | `corners/` | Configurations of the crossed corners, outside CI |
-| `tests/` | Tcl unit tests of the measurement scripts with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Design review table, design notes, crossed corners, plots and their generators |
+| `rtl/` | The edge counter |
+| `flow/` | The counter's flow script, constraints and OpenROAD flow settings |
+| `model/` | The averaged Verilog-A model |
+| `tests/` | Tcl unit tests of the measurement scripts with their inputs in `tests/cases/`, the counter's testbench in `tests/counter/`, and the planted faults in `tests/faults/` |
+| `doc/` | Datasheet, design review table, design notes, crossed corners, plots and their generators |
