@@ -4,8 +4,15 @@ proc main {} {
     set folder $::env(SIGNOFF_DIR)
     set root $characterise::root
 
+    # The transistor run starts first and runs beside the characterisation.
+    set tracking_job [characterise::start_deck [file join $root bench tracking.spice] \
+        [file join $folder tracking]]
+
     # MODEL
-    set parameters [characterise::blocks $folder]
+    if {[catch {characterise::blocks $folder} parameters]} {
+        catch {characterise::finish_deck $tracking_job {}}
+        return -code error $parameters
+    }
     set osdi [characterise::compile_model [file join $folder model]]
     characterise::run_model [file join $root bench model sine.spice] \
         [file join $folder sine] $parameters $osdi
@@ -15,8 +22,8 @@ proc main {} {
     }]
 
     # TRANSISTORS
-    # The tracking bench's own deck and measurement, run here again
-    characterise::run_deck [file join $root bench tracking.spice] [file join $folder tracking] {}
+    # The tracking bench's own deck and efficiency measure
+    characterise::finish_deck $tracking_job {}
     set data [measure::read_data [file join $folder tracking tracking.dat] {vout vref il iload psupply}]
     set transistors [dict with data {
         measure::efficiency $time $vout $iload $psupply $il 5e-6 9e-6 10e-6 100e-12

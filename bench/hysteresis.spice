@@ -13,9 +13,11 @@ Vddlv vddlv 0 pwl 0 0 1u {vdd_lv}
 
 * SENSE INPUTS
 * Thevenin sources behind the 170 ohm sense resistors. The triangle runs at
-* 1 mV/us, where the comparator's delay moves each threshold by about 0.05 mV.
+* 1 mV/us from 1.5 to 10.5 mV of either sign, where the trips lie, so the comparator's
+* delay moves each threshold by about 0.05 mV, and at 10 mV/us elsewhere.
 Vcm cm 0 10m
-Vin in 0 pwl 0 -12m 6u -12m 30u 12m 54u -12m 56u -12m
+Vin in 0 pwl 0 -12m 4u -12m 5.35u 1.5m 14.35u 10.5m 14.5u 12m 15.85u -1.5m 24.85u -10.5m
++ 25u -12m 26u -12m
 Bp sp_src 0 v = v(cm) + v(in) / 2
 Bn sn_src 0 v = v(cm) - v(in) / 2
 Xrsp sp_src sp 0 rppd w=4u l=2.2u b=0
@@ -40,7 +42,7 @@ save v(sp) v(sn) v(sw) v(vdd)
 * decided by nanoamps on small nodes, and with the defaults the solver could not
 * recover at the snap of the hysteresis feedback in some samples.
 option abstol=1e-13 vntol=1e-7
-tran 20n 56u 0 5n
+tran 20n 26u 0 5n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let vdiff = v(sp) - v(sn)
 
@@ -54,14 +56,19 @@ let sw_peak = 0
 let sw_end = 0
 let vup = 0
 let vdn = 0
-meas tran sw_start find v(sw) at=6u > /dev/null
-meas tran sw_peak find v(sw) at=30u > /dev/null
-meas tran sw_end find v(sw) at=55u > /dev/null
+meas tran sw_start find v(sw) at=4u > /dev/null
+meas tran sw_peak find v(sw) at=14.5u > /dev/null
+meas tran sw_end find v(sw) at=25.9u > /dev/null
 if sw_start < half and sw_peak > half and sw_end < half
-  meas tran vup find vdiff when v(sw)=$&half rise=1 td=6u > /dev/null
-  meas tran vdn find vdiff when v(sw)=$&half fall=1 td=30u > /dev/null
+  meas tran vup find vdiff when v(sw)=$&half rise=1 td=4u > /dev/null
+  meas tran vdn find vdiff when v(sw)=$&half fall=1 td=14.5u > /dev/null
   let window_mv = (vup - vdn) * 1e3
   let comp_offset_mv = (vup + vdn) / 2 * 1e3
+end
+
+* A trip on a fast part of the triangle was not measured at 1 mV/us, so it fails.
+if vup < 1.5m or vup > 10.5m or vdn > -1.5m or vdn < -10.5m
+  let window_mv = 0
 end
 echo "window_mv = $&window_mv"
 echo "comp_offset_mv = $&comp_offset_mv"

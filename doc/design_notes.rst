@@ -270,3 +270,13 @@ Delay search of the envelope error
 
 Loop gain data for the datasheet
    ``wrdata loop_gain_$&index.dat`` failed with "no such variable" and wrote a file named ``loop_gain_``, and ``loop_gain_{$&index}.dat`` works.
+
+CI time
+-------
+
+CI over 30 minutes
+   The first clean-clone CI with the model, the agreement bench and the counter took 34.6 minutes on 8 cores (228 CPU-minutes), with SIGNOFF PASS on both configurations.
+   The 120 hysteresis samples took 27 to 33 s each, and the agreement bench (about 9 minutes a corner) started only after them, so it set the end of the run.
+   The hysteresis triangle now runs at 1 mV/us only from 1.5 to 10.5 mV of either sign, where every trip lies, and at 10 mV/us elsewhere (26 us instead of 56 us). A trip outside those bands prints a window of 0. At tt and slow_cold the 60 samples gave the same windows as before within 0.1 uV.
+   The model's five characterisation decks run side by side, each with its own folder and one ngspice thread, and the agreement bench starts its transistor run beside them.
+   The longest benches are listed first in the configuration, and the hysteresis samples last.

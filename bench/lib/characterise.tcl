@@ -172,18 +172,24 @@ proc characterise::printed_figures {text} {
     return $figures
 }
 
-proc characterise::run_deck {template folder required {extra_osdi {}} {substitutions {}}} {
-    set path [write_deck $template $folder $extra_osdi $substitutions]
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    set env_pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+# A deck runs in the background from its own folder, one ngspice thread each.
+proc characterise::start_deck {template folder {extra_osdi {}} {substitutions {}}} {
+    write_deck $template $folder $extra_osdi $substitutions
     set ::env(PDK) ihp-sg13g2
-    set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    cd $here
+    set command [list sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $folder]
+    return [list [open |$command r] $template $folder]
+}
+
+proc characterise::finish_deck {job required} {
+    lassign $job channel template folder
+    set failed [catch {close $channel} message]
+    set log [file join $folder run.log]
+    if {![file readable $log]} {
+        return -code error "ngspice left no log for [file tail $template]"
+    }
     set text [read [set channel [open $log]]][close $channel]
     if {$failed} {
-        return -code error "ngspice failed on [file tail $template]: $message"
+        return -code error "ngspice failed on [file tail $template]: $message, see $log"
     }
     foreach pattern {{^Error} {timestep too small} {simulation interrupted} {unrecognized parameter}} {
         if {[regexp -line -nocase $pattern $text]} {
@@ -199,6 +205,10 @@ proc characterise::run_deck {template folder required {extra_osdi {}} {substitut
     return $figures
 }
 
+proc characterise::run_deck {template folder required {extra_osdi {}} {substitutions {}}} {
+    return [finish_deck [start_deck $template $folder $extra_osdi $substitutions] $required]
+}
+
 # CHARACTERISATION
 proc characterise::blocks {folder} {
     variable root
@@ -209,9 +219,31 @@ proc characterise::blocks {folder} {
     set supply $::env(SIGNOFF_VDD)
     set parameters [dict create]
 
+    # The five decks run side by side, and every one is waited for before any fails.
+    set decks_run [list \
+        comparator [file join $decks comparator.spice] {window_mv delay_rise_ns delay_fall_ns} \
+        linear [file join $decks linear.spice] {op_ok ilin_idle_a ilin_source_a ilin_sink_a
+            supply_idle_a supply_source_a supply_sink_a sense_source_v sense_sink_v} \
+        large [file join $decks large.spice] {top_v bottom_v rail_v slew_up_v_per_s slew_down_v_per_s} \
+        power [file join $decks power.spice] {ron_p_ohm ron_n_ohm stage_loss_mw static_loss_mw coil_square_a2} \
+        quiescent [file join $root bench quiescent.spice] {iq_ma vout_v}]
+    set jobs [dict create]
+    foreach {name template required} $decks_run {
+        dict set jobs $name [start_deck $template [file join $folder $name]]
+    }
+    set errors {}
+    foreach {name template required} $decks_run {
+        if {[catch {finish_deck [dict get $jobs $name] $required} result]} {
+            lappend errors $result
+        } else {
+            set $name $result
+        }
+    }
+    if {[llength $errors] > 0} {
+        return -code error [join $errors "; "]
+    }
+
     # Comparator
-    set comparator [run_deck [file join $decks comparator.spice] [file join $folder comparator] \
-        {window_mv delay_rise_ns delay_fall_ns}]
     dict with comparator {}
     if {$window_mv <= 0 || $delay_rise_ns >= $failing_delay_ns || $delay_fall_ns >= $failing_delay_ns} {
         return -code error "comparator: window $window_mv mV, delays $delay_rise_ns and $delay_fall_ns ns"
@@ -221,9 +253,6 @@ proc characterise::blocks {folder} {
         [expr {$delay_fall_ns * 1e-9}] $supply]
 
     # Linear stage, small signal and class AB
-    set linear [run_deck [file join $decks linear.spice] [file join $folder linear] \
-        {op_ok ilin_idle_a ilin_source_a ilin_sink_a supply_idle_a supply_source_a
-         supply_sink_a sense_source_v sense_sink_v}]
     dict with linear {}
     if {$op_ok != 1} {
         return -code error "linear: the copies do not regulate at 1.6 V"
@@ -254,8 +283,6 @@ proc characterise::blocks {folder} {
         / (2 * acos(-1) * [lindex $frequencies $index_inductance])}]
 
     # Linear stage, large signal
-    set large [run_deck [file join $decks large.spice] [file join $folder large] \
-        {top_v bottom_v rail_v slew_up_v_per_s slew_down_v_per_s}]
     dict with large {}
     if {$slew_up_v_per_s <= 0 || $slew_down_v_per_s <= 0} {
         return -code error "large: no slope measured"
@@ -266,8 +293,6 @@ proc characterise::blocks {folder} {
     dict set parameters slew_down $slew_down_v_per_s
 
     # Power stage
-    set power [run_deck [file join $decks power.spice] [file join $folder power] \
-        {ron_p_ohm ron_n_ohm stage_loss_mw static_loss_mw coil_square_a2}]
     dict with power {}
     if {$ron_p_ohm <= 0 || $ron_n_ohm <= 0 || $stage_loss_mw <= 0} {
         return -code error "power: Ron $ron_p_ohm and $ron_n_ohm ohm, loss $stage_loss_mw mW"
@@ -278,7 +303,6 @@ proc characterise::blocks {folder} {
         [expr {$static_loss_mw * 1e-3}] $coil_square_a2 $ron_p_ohm $ron_n_ohm 2e6]
 
     # Whole macro at rest
-    set quiescent [run_deck [file join $root bench quiescent.spice] [file join $folder quiescent] {iq_ma vout_v}]
     set iq_ma [dict get $quiescent iq_ma]
     if {$iq_ma >= 1000 || $iq_ma <= 0} {
         return -code error "quiescent: the output does not regulate"
