@@ -8,7 +8,7 @@ namespace eval datasheet {
     variable allow_missing 0
     variable missing {}
     variable drawn {}
-    variable plot_names {tracking switching hysteresis loop startup}
+    variable plot_names {tracking switching hysteresis loop startup envelope}
 
     # VIEWS
     # What each bench simulates. The generator compares this table with the cells that the run
@@ -52,6 +52,11 @@ namespace eval datasheet {
         hysteresis.comp_offset_mv      "Comparator input offset, 30 samples"                 "mV"
         startup.ib_amp_ua              "Settled amplifier bias current"                      "uA"
         startup.ib_comp_ua             "Settled comparator bias current"                     "uA"
+        agreement.model_efficiency_pct "Efficiency on the 1 MHz sine, model"                 "%"
+        agreement.transistor_efficiency_pct "Efficiency on the 1 MHz sine, transistors"      "%"
+        model.error_mv                 "Tracking error on the 1 MHz sine, model"             "mV"
+        model.envelope_delay_ns        "Best-fit delay of the model, 5 MHz envelope"         "ns"
+        model.envelope_delay_10mhz_ns  "Best-fit delay of the model, 10 MHz envelope"        "ns"
     }
 }
 
@@ -410,7 +415,7 @@ proc datasheet::bench_figure {run bench figure corner corners} {
         if {[folder_corner [file tail $folder] $corners] ne $corner} {
             continue
         }
-        foreach {name value} [log_figures [list [file join $folder run.log] [file join $folder post.log]]] {
+        foreach {name value} [log_figures [list [file join $folder run.log] [file join $folder post.log] [file join $folder command.log]]] {
             if {$name eq $figure} {
                 lappend values $value
             }
@@ -912,11 +917,11 @@ proc datasheet::plot_envelope {run run_name} {
     set body [string map [list @FIVE@ $five @TEN@ $ten] {
 set ylabel "V"
 set title "5 MHz"
-set xrange [5.8:9.6]
+set xrange [7.7:9.6]
 plot "@FIVE@" using ($1*1e6):2 with lines lw 2 title "VOUT", \
      "" using ($1*1e6):(2*$3) with lines dt 2 title "2 x reference"
 set title "10 MHz"
-set xrange [3.9:7.7]
+set xrange [5.8:7.7]
 set xlabel "time (us)"
 plot "@TEN@" using ($1*1e6):2 with lines lw 2 title "VOUT", \
      "" using ($1*1e6):(2*$3) with lines dt 2 title "2 x reference"
@@ -1022,7 +1027,7 @@ proc datasheet::model_parameters {run corners} {
             if {[folder_corner [file tail $folder] $corners] ne $corner} {
                 continue
             }
-            foreach {name value} [log_figures [list [file join $folder run.log] [file join $folder post.log]]] {
+            foreach {name value} [log_figures [list [file join $folder run.log] [file join $folder post.log] [file join $folder command.log]]] {
                 if {[string match param_* $name]} {
                     dict set found $name $corner $value
                 }
@@ -1194,7 +1199,7 @@ proc datasheet::document {models_run core_run run_name command} {
         incr figure
         set relative [string range $envelope [string length doc/] end]
         append text "!\[Figure $figure\]($relative)\n\n"
-        append text "*Figure $figure.* The averaged model on the 20-tone envelopes of 5 and 10 MHz at tt, over the two periods on which each error is taken. View: model. Run: $run_name.\n\n"
+        append text "*Figure $figure.* The averaged model on the 20-tone envelopes of 5 and 10 MHz at tt, over the last period of each run, inside the two on which each error is taken. View: model. Run: $run_name.\n\n"
     }
 
     # OPEN ITEMS

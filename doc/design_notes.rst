@@ -279,4 +279,4 @@ CI over 30 minutes
    The 120 hysteresis samples took 27 to 33 s each, and the agreement bench (about 9 minutes a corner) started only after them, so it set the end of the run.
    The hysteresis triangle now runs at 1 mV/us only from 1.5 to 10.5 mV of either sign, where every trip lies, and at 10 mV/us elsewhere (26 us instead of 56 us). A trip outside those bands prints a window of 0. At tt and slow_cold the 60 samples gave the same windows as before within 0.1 uV.
    The model's five characterisation decks run side by side, each with its own folder and one ngspice thread, and the agreement bench starts its transistor run beside them.
-   The longest benches are listed first in the configuration, and the hysteresis samples last.
+   Listing the longest benches first in the configuration did not change the order of the runs, which follows the order of the rows.
