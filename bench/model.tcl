@@ -4,18 +4,18 @@ source [file join [file dirname [info script]] lib envelope.tcl]
 # The envelope holds its mean for 2 us while the model settles, runs three periods,
 # and the error is taken over the last two.
 proc envelope_error {folder parameters osdi bandwidth step} {
-    set lead 2e-6
+    set hold 2e-6
     set periods 3
     set period [envelope::period $bandwidth]
-    set stop [expr {$lead + $periods * $period}]
+    set stop [expr {$hold + $periods * $period}]
     file mkdir $folder
-    envelope::write_pwl [file join $folder envelope.txt] $bandwidth $step $periods $lead
+    envelope::write_pwl [file join $folder envelope.txt] $bandwidth $step $periods $hold
     characterise::run_model [file join $characterise::root bench model envelope.spice] $folder \
         $parameters $osdi [list @STEP@ $step @STOP@ $stop]
     set data [measure::read_data [file join $folder envelope.dat] {vout vref}]
     set times [dict get $data time]
     return [envelope::error $times [dict get $data vout] $times [dict get $data vref] \
-        -t1 [expr {$lead + $period}] -t2 $stop]
+        -t1 [expr {$hold + $period}] -t2 $stop]
 }
 
 proc main {} {

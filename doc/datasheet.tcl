@@ -708,13 +708,20 @@ proc datasheet::plot_script {name title run_name body} {
     return "$header$body\nunset multiplot\n"
 }
 
-# Tracking at tt: output against twice the reference, and the currents
-proc datasheet::plot_tracking {run run_name} {
-    set data [file join $run spec tracking tt tracking.dat]
+# One plot from one data file of the run, @DATA@ in the body standing for its path
+proc datasheet::data_plot {name title run run_name path body} {
+    set data [file join $run spec {*}$path]
     if {![need_file $data]} {
         return ""
     }
-    set body [string map [list @DATA@ $data] {
+    set body [string map [list @DATA@ $data] $body]
+    return [gnuplot $name [plot_script $name $title $run_name $body]]
+}
+
+# Tracking at tt: output against twice the reference, and the currents
+proc datasheet::plot_tracking {run run_name} {
+    return [data_plot tracking "Tracking, 1 MHz sine, tt, extracted core" $run $run_name \
+        {tracking tt tracking.dat} {
 set xrange [6:9]
 set yrange [0.6:2.9]
 set key top center horizontal
@@ -729,16 +736,12 @@ plot "@DATA@" every 4 using ($1*1e6):($4*1e3) with lines lw 2 title "inductor", 
      "" every 4 using ($1*1e6):($5*1e3) with lines title "PA load", \
      "" every 4 using ($1*1e6):(($5-$4)*1e3) with lines title "linear stage"
 }]
-    return [gnuplot tracking [plot_script tracking "Tracking, 1 MHz sine, tt, extracted core" $run_name $body]]
 }
 
 # Switching at tt: LX and the inductor current
 proc datasheet::plot_switching {run run_name} {
-    set data [file join $run spec switching tt switching.dat]
-    if {![need_file $data]} {
-        return ""
-    }
-    set body [string map [list @DATA@ $data] {
+    return [data_plot switching "Switching, 1.6 V into 50 ohm, tt, extracted core" $run $run_name \
+        {switching tt switching.dat} {
 set xrange [5:7.5]
 set yrange [-0.6:4.3]
 set key top center horizontal
@@ -751,7 +754,6 @@ set autoscale y
 set offsets 0, 0, graph 0.2, 0
 plot "@DATA@" using ($1*1e6):($3*1e3) with lines lw 2 title "inductor"
 }]
-    return [gnuplot switching [plot_script switching "Switching, 1.6 V into 50 ohm, tt, extracted core" $run_name $body]]
 }
 
 # Hysteresis window of every sample at every corner, with the drawn comparator alone beside it

@@ -271,6 +271,10 @@ Delay search of the envelope error
 Loop gain data for the datasheet
    ``wrdata loop_gain_$&index.dat`` failed with "no such variable" and wrote a file named ``loop_gain_``, and ``loop_gain_{$&index}.dat`` works.
 
+Envelope plot of the datasheet
+   The first plot of the model on both envelopes showed two periods of each and came to 104 kB, over the datasheet's 100 kB for a picture, so it now shows the last period of each (87 kB).
+   It was also drawn but never copied to ``doc/``, because the generator's list of the plots that it owns did not name it, and the text pointed at a missing file. The list now holds it.
+
 CI time
 -------
 

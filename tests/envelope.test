@@ -129,7 +129,7 @@ test reference-double-speed {10 MHz is the 5 MHz envelope at twice the speed} -b
     list [llength $fast_values] [llength $slow_values] [expr {$worst < 1e-12}]
 } -result {1901 1901 1}
 
-test reference-lead {the lead-in holds the mean and meets the envelope without a step} -body {
+test reference-hold {the opening hold sits at the mean and meets the envelope without a step} -body {
     lassign [envelope::reference 5e6 1e-9 1 2e-6] times values
     set mean [envelope::mean_level]
     list [lrange $times 0 2] [expr {abs([lindex $values 0] - $mean) < 1e-12}] \
@@ -189,7 +189,7 @@ Rload vref 0 1k
 .tran 1n 2.4u 0 1n
 .control
 run
-meas tran lead find v(vref) at=0.3u
+meas tran hold find v(vref) at=0.3u
 meas tran early find v(vref) at=0.8234u
 meas tran late find v(vref) at=2.1u
 .endc
@@ -200,7 +200,7 @@ meas tran late find v(vref) at=2.1u
 } -body {
     set log [exec ngspice -b deck.spice 2>@1]
     set found {}
-    foreach name {lead early late} time {-1 0.3234e-6 1.6e-6} {
+    foreach name {hold early late} time {-1 0.3234e-6 1.6e-6} {
         if {![regexp "\\m$name\\s*=\\s*(\\S+)" $log -> value]} {
             return "no $name in the ngspice log"
         }
@@ -281,7 +281,7 @@ test error-10mhz {the 10 MHz envelope, delayed 120 ns on 0.5 ns steps} -body {
         [expr {abs([dict get $result delay_s] - 120e-9) < 0.5e-9}]
 } -result {1 1}
 
-test error-leading {an output that leads the reference stops at zero delay} -body {
+test error-ahead {an output ahead of the reference stops at zero delay} -body {
     set result [envelope::error $ref_times [delayed_output 5e6 $ref_times 2.0 -30e-9] \
         $ref_times $ref_values]
     list [expr {[dict get $result delay_s] < 1e-11}] [expr {[dict get $result error_pct] > 2.0}]
@@ -346,7 +346,7 @@ test file-options {columns, gain, delay range and name are options} -body {
 } -result {0 {env10_error_pct = 0.0000
 env10_delay_ns = 40.00}}
 
-test file-columns-swapped {vout taken as the reference leads and reads large} -body {
+test file-columns-swapped {vout taken as the reference runs ahead and reads large} -body {
     lassign [run_error [file join $cases envelope_good.dat] -output vref -reference vout -gain 0.5] \
         code output
     regexp {envelope_error_pct = (\S+)\nenvelope_delay_ns = (\S+)} $output -> error delay

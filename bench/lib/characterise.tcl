@@ -287,6 +287,9 @@ proc characterise::blocks {folder} {
     if {$slew_up_v_per_s <= 0 || $slew_down_v_per_s <= 0} {
         return -code error "large: no slope measured"
     }
+    if {!($bottom_v >= 0 && $bottom_v < $top_v && $top_v <= $rail_v)} {
+        return -code error "large: rail outputs of $bottom_v and $top_v V against a $rail_v V supply"
+    }
     dict set parameters headroom_p [expr {max(0.0, $rail_v - $top_v)}]
     dict set parameters headroom_n [expr {max(0.0, $bottom_v)}]
     dict set parameters slew_up $slew_up_v_per_s
@@ -294,8 +297,10 @@ proc characterise::blocks {folder} {
 
     # Power stage
     dict with power {}
-    if {$ron_p_ohm <= 0 || $ron_n_ohm <= 0 || $stage_loss_mw <= 0} {
-        return -code error "power: Ron $ron_p_ohm and $ron_n_ohm ohm, loss $stage_loss_mw mW"
+    if {$ron_p_ohm <= 0 || $ron_n_ohm <= 0 || $stage_loss_mw <= 0 || $static_loss_mw < 0
+            || $coil_square_a2 <= 0} {
+        return -code error "power: Ron $ron_p_ohm and $ron_n_ohm ohm, loss $stage_loss_mw mW,\
+            static loss $static_loss_mw mW, mean square current $coil_square_a2 A2"
     }
     dict set parameters ron_p $ron_p_ohm
     dict set parameters ron_n $ron_n_ohm

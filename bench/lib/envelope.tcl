@@ -113,7 +113,7 @@ proc envelope::find_seed {{first 1} {last 10000}} {
 # ENVELOPE SHAPE
 # Peak and start phase, once per seed. The peak is refined between grid points
 # so that the scaled envelope never passes 1.2 V. The envelope starts where it
-# rises through its mean, so a lead-in held at the mean joins it without a step.
+# rises through its mean, so an opening hold at the mean joins it without a step.
 proc envelope::shape {{seed {}}} {
     variable phase_seed
     variable shapes
@@ -200,17 +200,17 @@ proc envelope::value_at {bandwidth time {seed {}}} {
                   * [magnitude [dict get $shape coefficients] $u] / [dict get $shape peak]}]
 }
 
-# Times and vref values: the mean level until lead, then the envelope for the
+# Times and vref values: the mean level until hold, then the envelope for the
 # given number of periods, sampled every step
-proc envelope::reference {bandwidth step periods {lead 0.0} {seed {}}} {
+proc envelope::reference {bandwidth step periods {hold 0.0} {seed {}}} {
     set period [period $bandwidth]
     foreach {name value} [list step $step periods $periods] {
         if {![string is double -strict $value] || $value <= 0} {
             return -code error "$name must be a positive number, got '$value'"
         }
     }
-    if {![string is double -strict $lead] || $lead < 0} {
-        return -code error "lead must be zero or a positive number of seconds, got '$lead'"
+    if {![string is double -strict $hold] || $hold < 0} {
+        return -code error "hold must be zero or a positive number of seconds, got '$hold'"
     }
     set count [expr {int(ceil($periods * $period / $step - 1e-9))}]
     if {$count < 2} {
@@ -219,13 +219,13 @@ proc envelope::reference {bandwidth step periods {lead 0.0} {seed {}}} {
 
     set times {}
     set values {}
-    if {$lead > 0} {
+    if {$hold > 0} {
         lappend times 0.0
         lappend values [mean_level $seed]
     }
     for {set n 0} {$n <= $count} {incr n} {
         set time [expr {$n * $step}]
-        lappend times [expr {$lead + $time}]
+        lappend times [expr {$hold + $time}]
         lappend values [value_at $bandwidth $time $seed]
     }
     return [list $times $values]
@@ -236,11 +236,11 @@ proc envelope::reference {bandwidth step periods {lead 0.0} {seed {}}} {
 # refuses `pwl file=...` on a V source, and an included V source of 40000 points
 # ran about 40 times slower than filesource. filesource sets no breakpoints, so
 # the deck's maximum time step must not exceed the file's step.
-proc envelope::write_pwl {path bandwidth step periods {lead 0.0} {seed {}}} {
-    lassign [reference $bandwidth $step $periods $lead $seed] times values
+proc envelope::write_pwl {path bandwidth step periods {hold 0.0} {seed {}}} {
+    lassign [reference $bandwidth $step $periods $hold $seed] times values
     set handle [open $path w]
     puts $handle "# 20-tone envelope, [format %g $bandwidth] Hz, step [format %g $step] s,\
-        lead [format %g $lead] s"
+        hold [format %g $hold] s"
     foreach time $times value $values {
         puts $handle [format "%.10e %.9f" $time $value]
     }
@@ -435,7 +435,7 @@ proc envelope::error {times output ref_times ref_values args} {
 
 # COMMAND LINE
 proc envelope::usage {} {
-    return "usage: envelope.tcl pwl PATH BANDWIDTH STEP PERIODS ?LEAD?
+    return "usage: envelope.tcl pwl PATH BANDWIDTH STEP PERIODS ?HOLD?
        envelope.tcl error DATA ?-output vout -reference vref -name envelope -gain 2.0\
         -max_delay 300e-9 -coarse_step 2e-9 -t1 T -t2 T?
        envelope.tcl seed ?FIRST?"

@@ -2,7 +2,7 @@ model envelope: averaged model on the 20-tone envelope in envelope.txt
 .include model_card.spice
 
 * SUPPLY AND REFERENCE
-* The file holds the envelope with its lead-in at the mean level. filesource sets no
+* The file holds the envelope after an opening hold at the mean level. filesource sets no
 * breakpoints, so the step limit stays at the file's step.
 Vdd vdd 0 {vdd}
 Aref %vd([vref_src 0]) envelope_source

@@ -4,6 +4,7 @@ model linear: lin_amp closed-loop response, output impedance, class-AB currents 
 * Bias, mux, amplifier and replica as the top level connects them. The coil is the DC
 * current that it carries, forced by Iind, so the stage supplies only i_lin. Rhold ties
 * the output to its target through 1 kohm and carries nothing once the stage regulates.
+* SP and SN carry only their wire loads, because only their DC levels are read.
 .subckt stage ref_src vout vdd iind=0 vhold=1.6 rhold=1k
 Vsupply vdd vdd_stage 0
 Xbias ib_amp ib_comp vdd_stage 0 bias
@@ -11,8 +12,9 @@ Rref ref_src vref_in 1k
 Xmux vref_in vref_dc 0 vref vdd_stage 0 test_mux
 Xamp vref vout gp gn ib_amp vdd_stage 0 lin_amp
 Xsense gp gn sp sn vdd_stage 0 replica_sense
-Vdc vref_dc 0 0.8
-Xcomp_diode ib_comp ib_comp vdd_stage vdd_stage sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Vdc dc_src 0 0.8
+Rdc dc_src vref_dc 1k
+Xcomp_diode ib_comp ib_comp vdd_stage vdd_stage sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; hyst_comp's bias diode on IB_COMP
 Xcw_vout vout 0 cparasitic c=1p
 Xcw_gp gp 0 cparasitic c=0.5p
 Xcw_gn gn 0 cparasitic c=0.5p

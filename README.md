@@ -58,7 +58,7 @@ The class-AB idle current runs from 1.31 mA (slow_cold, 0.8 V out) to 2.70 mA (f
 At 1 MHz the load swing (32 mA) is smaller than the ripple band, so the buck switches about once per envelope period and the linear stage carries the AC part of the load.
 VOUT rises 0.26 to 0.40 V above its 1.6 V target during power-up before the linear stage takes hold, which a PA on this rail must tolerate.
 The loop bench finds each operating point by a transient (`optran`), because the power stage's gate chains defeat gmin and source stepping, so sign-off notes a transient fallback for it; every point is checked for regulation, supply current, gate room and loop gain before its margins count.
-The only open item is the start-up band at one crossed corner outside CI (see Crossed corners).
+The open items are the stretch efficiency at tt and fast and the start-up band at one crossed corner outside CI (see Crossed corners).
 
 ## Pins
 

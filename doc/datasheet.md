@@ -342,6 +342,7 @@ These items are not met or not built yet, as `signoff/pending` lists them.
 | Item | Reason |
 |---|---|
 | `crossed_startup_slow_fast_passives` | crossed corner ss with bcs resistors and capacitors, 3.0 V, 85 C (make crossed, outside CI): the bias settles but ends at 30.9 uA against the startup bench's band of 20 uA +-50%, so settle_us prints 1000. Not mended yet |
+| `efficiency_every_corner_stretch` | stretch row efficiency_every_corner (at least 65% at every corner, gates nothing): 64.84% at tt and 64.38% at fast in the clean-clone CI run of 654224f, met at slow (66.24%) and slow_cold (72.66%). Not mended yet |
 
 No row is marked out of reach.
 
