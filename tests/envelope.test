@@ -2,9 +2,10 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
 set script [file join $root bench lib envelope.tcl]
 source $script
+source [file join $root tests cases generate.tcl]
+set cases [tables::envelope [file join $root build tests envelope_tables]]
 
 customMatch near match_near
 proc match_near {expected actual} {

@@ -4,6 +4,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root bench model.tcl]
+source [file join $cases generate.tcl]
+set tables [tables::model_bench [file join $root build tests model_bench_tables]]
 
 customMatch near match_near
 proc match_near {expected actual} {
@@ -18,7 +20,7 @@ proc match_near {expected actual} {
 # 20 ps steps every 300 ns, and has a gain of 2.06 (3%). The window runs from
 # 1.0 to 2.5 us.
 proc case_error {name} {
-    table_error [file join $::cases $name] 1.0e-6 2.5e-6
+    table_error [file join $::tables $name] 1.0e-6 2.5e-6
 }
 
 # A finished run in a folder of its own, with its log and table copied from the cases
@@ -26,7 +28,7 @@ proc finished_run {log table {code 0}} {
     set folder [makeDirectory model_bench_run]
     file copy -force [file join $::cases $log] [file join $folder run.log]
     if {$table ne ""} {
-        file copy -force [file join $::cases $table] [file join $folder envelope.dat]
+        file copy -force [file join $::tables $table] [file join $folder envelope.dat]
     }
     return [list [open |[list sh -c "exit $code"] r] envelope_transistors.spice $folder]
 }
@@ -66,7 +68,7 @@ test table-missing-file {a missing table fails} -body {
 } -returnCodes error -match glob -result {cannot read data file*}
 
 test table-before-record {a window that starts before the record fails} -body {
-    table_error [file join $cases model_bench_model.dat] 0.1e-6 2.5e-6
+    table_error [file join $tables model_bench_model.dat] 0.1e-6 2.5e-6
 } -returnCodes error -match glob -result {window*is outside the reference*}
 
 # GAP
