@@ -97,6 +97,10 @@ proc model_figures {folder five_folder} {
     characterise::print_parameters $parameters
     set osdi [characterise::compile_model [file join $folder model]]
 
+    # RAMPS AND STEPS
+    set ramps [characterise::model_ramps [file join $folder ramps_model] $parameters $osdi]
+    characterise::print_ramps [dict get $parameters ramp_lags] $ramps
+
     # STAGE LOSS AND SWITCHING RATE
     characterise::power_check [file join $folder power_check] $parameters $osdi
     set rate [characterise::run_model [file join $characterise::root bench model rate.spice] \

@@ -5,16 +5,19 @@
 module leotrack_avg(vdd, vss, vref, vout, lx);
     inout vdd, vss, vref, vout, lx;
     electrical vdd, vss, vref, vout, lx;
-    electrical y, w, lin, drop, sense;
+    electrical y, w, lin, sense;
 
     // LINEAR STAGE
     parameter real gain = 2.0;               // feedback divider
     parameter real f0 = 20e6 from (0:inf);   // closed-loop pole pair
     parameter real q = 0.7 from (0:inf);
-    parameter real slew_up = 100e6 from (0:inf);   // V/s at the output
-    parameter real slew_down = 100e6 from (0:inf);
-    parameter real current_slew_up = 2e6 from (0:inf);    // A/s of i_lin through crossover
-    parameter real current_slew_down = 2e6 from (0:inf);
+    parameter real main_slew_up = 10e6 from (0:inf);     // V/s at the output, main path alone
+    parameter real main_slew_down = 15e6 from (0:inf);
+    parameter real boost_gain_up = 50e6 from [0:inf);    // V/s of slope per volt of lag
+    parameter real boost_gain_down = 50e6 from [0:inf);
+    parameter real dead_zone_up = 60e-3 from [0:inf);    // output lag before the booster acts
+    parameter real dead_zone_down = 60e-3 from [0:inf);
+    parameter real boost_knee = 10e-3 from (0:inf);      // V of lag over which it turns on
     parameter real headroom_p = 0.3 from [0:inf);  // below VDD at 50 mA sourced
     parameter real headroom_n = 0.3 from [0:inf);  // above VSS at 50 mA sunk
     parameter real r_out = 0.1 from [0:inf);       // closed-loop output impedance
@@ -36,7 +39,7 @@ module leotrack_avg(vdd, vss, vref, vout, lx);
     parameter real i_static_high = 0.5e-3;            // stage with LX at VDD, beyond i_quiescent
     parameter real i_static_low = 0.5e-3;             // stage with LX at VSS, beyond i_quiescent
 
-    real vsupply, target, rate, slope_limit, current_limit, top, bottom, v_lin;
+    real vsupply, target, lag, rate, slope_limit, boost, top, bottom, v_lin;
     real i_lin, i_coil, i_window, ripple, x, t, duty, r_on;
     real pull_lo, pull_hi, source_avg, i_supply;
     (*desc="switching rate of the loop", units="Hz"*) real frequency;
@@ -62,6 +65,17 @@ module leotrack_avg(vdd, vss, vref, vout, lx);
                 softplus = u;
             else
                 softplus = ln(1 + exp(u));
+        end
+    endfunction
+
+    // Slope added by the booster for a lag x in its own direction, zero inside the dead
+    // zone and the gain beyond it. It is left unsaturated because the lag on a full step
+    // understates the error that the booster's pair sees there.
+    analog function real booster;
+        input x, gain, dead, knee;
+        real x, gain, dead, knee;
+        begin
+            booster = gain * knee * softplus((x - dead) / knee);
         end
     endfunction
 
@@ -92,12 +106,18 @@ module leotrack_avg(vdd, vss, vref, vout, lx);
         V(lx, vss) <+ duty * vsupply - r_on * i_coil;
 
         // LINEAR STAGE
-        // Two poles, with the slew limit on the state that carries the slope. The states
-        // are scaled by 1 ns so that their residuals stay near a milliampere.
+        // Two poles. The main path holds the slope that the pole pair asks for softly to its
+        // own slew in each direction, and the booster adds slope once the lag leaves its
+        // dead zone. The states are scaled by 1 ns so that their residuals stay near a
+        // milliampere.
         target = gain * V(vref, vss);
+        lag = target - V(y, vss);
         rate = 2 * `M_PI * f0 * V(w, vss);
-        slope_limit = (slew_up + slew_down) / 2 + (slew_up - slew_down) / 2 * tanh(rate / 1e6);
-        I(y, vss) <+ 1e-9 * (ddt(V(y, vss)) - slope_limit * tanh(rate / slope_limit));
+        slope_limit = (main_slew_up + main_slew_down) / 2
+                      + (main_slew_up - main_slew_down) / 2 * tanh(rate / 1e6);
+        boost = booster(lag, boost_gain_up, dead_zone_up, boost_knee)
+                - booster(-lag, boost_gain_down, dead_zone_down, boost_knee);
+        I(y, vss) <+ 1e-9 * (ddt(V(y, vss)) - slope_limit * tanh(rate / slope_limit) - boost);
         I(w, vss) <+ 1e-9 * (ddt(V(w, vss)) - 2 * `M_PI * f0 * (target - V(y, vss) - V(w, vss) / q));
 
         // Headroom
@@ -108,15 +128,8 @@ module leotrack_avg(vdd, vss, vref, vout, lx);
         v_lin = V(y, vss) - pull_hi + pull_lo;
 
         // Output impedance of the closed loop
-        // The drop across L_eff is a state, so that the rate of the stage's current can
-        // be held softly to the measured limit in each direction, as the slope is.
         V(lin, vss) <+ v_lin;
-        V(lin, vout) <+ r_out * I(lin, vout) + V(drop, vss);
-        current_limit = (current_slew_up + current_slew_down) / 2
-                        + (current_slew_up - current_slew_down) / 2
-                        * tanh(V(drop, vss) / (l_eff * 1e4));
-        I(drop, vss) <+ 1e-9 * (ddt(I(lin, vout))
-                                - current_limit * tanh(V(drop, vss) / (l_eff * current_limit)));
+        V(lin, vout) <+ r_out * I(lin, vout) + l_eff * ddt(I(lin, vout));
 
         // SUPPLY CURRENT
         // The loop switches at D (VDD - VOUT - L s_load) / (L dI) for a load current

@@ -316,27 +316,35 @@ proc load_current {vout resistance} {
     lmap value $vout {expr {($value - 1.6) / $resistance}}
 }
 
-# The PA copy rises at pa_rise and falls at pa_fall into 50 ohm, the heavy copy at
-# its own slopes into 25 ohm, and the small copy steps 1.5 to 1.7 V at 8 and 16 V/us.
-proc write_steps {path {pa_rise 30e6} {pa_fall 45e6} {heavy_rise 28e6} {heavy_fall 40e6}} {
+# i_lin of the coil copy: -16 mA, stepping to +16 mA at 300 ns at coil_rise and back
+# at 900 ns at coil_fall (A/s)
+proc coil_current {times coil_rise coil_fall} {
+    set corners [list 300e-9 -0.016 [expr {300e-9 + 0.032 / $coil_rise}] 0.016 900e-9 0.016 \
+        [expr {900e-9 + 0.032 / $coil_fall}] -0.016]
+    lmap time $times {ramp_at $corners $time}
+}
+
+# The PA copy rises at pa_rise and falls at pa_fall into 50 ohm, the small copy steps
+# 1.5 to 1.7 V at 8 and 16 V/us, and the coil copy's current moves at coil_rise and
+# coil_fall.
+proc write_steps {path {pa_rise 30e6} {pa_fall 45e6} {coil_rise 6e6} {coil_fall 9e6}} {
     lassign [step_wave 0.8 2.4 $pa_rise $pa_fall] times vout_pa
-    lassign [step_wave 0.8 2.4 $heavy_rise $heavy_fall] times vout_heavy
     lassign [step_wave 1.5 1.7 8e6 16e6] times vout_small
     set channel [open $path w]
-    puts $channel "time vout_pa ilin_pa vout_heavy ilin_heavy vout_small"
-    foreach time $times a $vout_pa b [load_current $vout_pa 50.0] c $vout_heavy \
-            d [load_current $vout_heavy 25.0] e $vout_small {
-        puts $channel [format "%.9e %.9e %.9e %.9e %.9e %.9e" $time $a $b $c $d $e]
+    puts $channel "time vout_pa ilin_pa vout_small ilin_coil"
+    foreach time $times a $vout_pa b [load_current $vout_pa 50.0] c $vout_small \
+            d [coil_current $times $coil_rise $coil_fall] {
+        puts $channel [format "%.9e %.9e %.9e %.9e %.9e" $time $a $b $c $d]
     }
     close $channel
     return $path
 }
 
 proc large_figures {result} {
-    list [format %.3f [expr {[dict get $result slew_up] * 1e-6}]] \
-        [format %.3f [expr {[dict get $result slew_down] * 1e-6}]] \
-        [format %.2f [expr {[dict get $result current_slew_up] * 1e-3}]] \
-        [format %.2f [expr {[dict get $result current_slew_down] * 1e-3}]]
+    list [format %.3f [expr {[dict get $result full_slew_up] * 1e-6}]] \
+        [format %.3f [expr {[dict get $result full_slew_down] * 1e-6}]] \
+        [format %.1f [dict get $result large_deck current_coil_up_ma_per_us]] \
+        [format %.1f [dict get $result large_deck current_coil_down_ma_per_us]]
 }
 
 # 0.96 V at 30 V/us is 32 ns from 20 to 80%, and i_lin moves 19.2 mA in that span
@@ -379,13 +387,14 @@ test crossover-6 {a current that crosses against the step fails} -body {
     characterise::crossover_step $times $vout $ilin 100e-9 700e-9 1
 } -returnCodes error -match glob -result {*where a rising step is expected}
 
-test crossover-7 {a current that does not move is no current limit} -body {
+test crossover-7 {a current that does not move fails} -body {
     lassign [step_wave 0.8 2.4 30e6 45e6] times vout
     set ilin [lmap value $vout {expr {0.0}}]
     characterise::crossover_step $times $vout $ilin 100e-9 700e-9 1
 } -returnCodes error -match glob -result {the output moves by 0 V, less than the smallest step*}
 
-test large-1 {slopes from the PA copy, the current limit from the heavy copy} -setup {
+# 32 mA at 6 A/us (6e6 A/s) is 5.33 ns, so the 1 ns grid holds its 20 to 80% span
+test large-1 {full-drive slopes from the PA copy, the coil copy's current rate as a record} -setup {
     set path [write_steps [file join [temporaryDirectory] large_steps.dat]]
 } -body {
     set result [characterise::large_parameters [deck_figures large_deck_good.log] $path]
@@ -393,40 +402,40 @@ test large-1 {slopes from the PA copy, the current limit from the heavy copy} -s
         [format %.5f [dict get $result headroom_n]]
 } -cleanup {
     file delete $path
-} -result {30.000 45.000 1120.00 1600.00 0.11935 0.07326}
+} -result {30.000 45.000 6000.0 9000.0 0.11935 0.07326}
 
-test large-2 {the check figures of the heavy, small and PA copies} -setup {
+test large-2 {the check figures of the PA, small and coil copies} -setup {
     set path [write_steps [file join [temporaryDirectory] large_steps.dat]]
 } -body {
     dict map {name value} [dict get [characterise::large_parameters [deck_figures large_deck_good.log] \
-        $path] large_deck] {format %.3f $value}
+        $path] large_deck] {format %.1f $value}
 } -cleanup {
     file delete $path
-} -result {slew_heavy_up_v_per_us 28.000 slew_heavy_down_v_per_us 40.000 slew_small_up_v_per_us 8.000 slew_small_down_v_per_us 16.000 current_pa_up_ma_per_us 600.000 current_pa_down_ma_per_us 900.000}
+} -result {slew_large_up_v_per_us 30.0 slew_large_down_v_per_us 45.0 slew_small_up_v_per_us 8.0 slew_small_down_v_per_us 16.0 current_pa_up_ma_per_us 600.0 current_pa_down_ma_per_us 900.0 current_coil_up_ma_per_us 6000.0 current_coil_down_ma_per_us 9000.0}
 
 test large-3 {rise and fall swapped read swapped, both orders} -setup {
     set path [file join [temporaryDirectory] large_steps.dat]
 } -body {
-    write_steps $path 45e6 30e6 40e6 28e6
+    write_steps $path 45e6 30e6 9e6 6e6
     set swapped [large_figures [characterise::large_parameters [deck_figures large_deck_good.log] $path]]
-    write_steps $path 30e6 45e6 28e6 40e6
+    write_steps $path 30e6 45e6 6e6 9e6
     list $swapped [large_figures [characterise::large_parameters [deck_figures large_deck_good.log] $path]]
 } -cleanup {
     file delete $path
-} -result {{45.000 30.000 1600.00 1120.00} {30.000 45.000 1120.00 1600.00}}
+} -result {{45.000 30.000 9000.0 6000.0} {30.000 45.000 6000.0 9000.0}}
 
-test large-4 {a heavy copy twice as fast reads twice the current limit} -setup {
-    set path [write_steps [file join [temporaryDirectory] large_steps.dat] 30e6 45e6 56e6 80e6]
+test large-4 {a coil current half as fast reads half the rate} -setup {
+    set path [write_steps [file join [temporaryDirectory] large_steps.dat] 30e6 45e6 3e6 4.5e6]
 } -body {
     large_figures [characterise::large_parameters [deck_figures large_deck_good.log] $path]
 } -cleanup {
     file delete $path
-} -result {30.000 45.000 2240.00 3200.00}
+} -result {30.000 45.000 3000.0 4500.0}
 
-test large-5 {a table without the heavy copy's current fails} -body {
+test large-5 {a table without the coil copy's current fails} -body {
     characterise::large_parameters [deck_figures large_deck_good.log] \
         [file join $cases large_steps_missing_column.dat]
-} -returnCodes error -match glob -result {*has no column ilin_heavy*}
+} -returnCodes error -match glob -result {*has no column ilin_coil*}
 
 test large-6 {a deck that printed no supply fails} -setup {
     set path [write_steps [file join [temporaryDirectory] large_steps.dat]]
@@ -443,19 +452,19 @@ test large-7 {a missing table fails} -body {
 test large-8 {a stage that never crosses over fails, with the copy named} -setup {
     set path [file join [temporaryDirectory] large_steps.dat]
     write_steps $path
-    set data [measure::read_data $path {vout_pa ilin_pa vout_heavy ilin_heavy vout_small}]
+    set data [measure::read_data $path {vout_pa ilin_pa vout_small ilin_coil}]
     set channel [open $path w]
-    puts $channel "time vout_pa ilin_pa vout_heavy ilin_heavy vout_small"
+    puts $channel "time vout_pa ilin_pa vout_small ilin_coil"
     foreach time [dict get $data time] a [dict get $data vout_pa] b [dict get $data ilin_pa] \
-            c [dict get $data vout_heavy] d [dict get $data ilin_heavy] e [dict get $data vout_small] {
-        puts $channel "$time $a $b $c [expr {$d - 0.064}] $e"
+            c [dict get $data vout_small] d [dict get $data ilin_coil] {
+        puts $channel "$time $a [expr {$b - 0.064}] $c $d"
     }
     close $channel
 } -body {
     characterise::large_parameters [deck_figures large_deck_good.log] $path
 } -cleanup {
     file delete $path
-} -returnCodes error -result {large: heavy copy, up step: no crossover: i_lin goes from -96.00 to -32.00 mA}
+} -returnCodes error -result {large: PA copy, up step: no crossover: i_lin goes from -80.00 to -48.00 mA}
 
 test large-9 {rail outputs above the supply fail} -setup {
     set path [write_steps [file join [temporaryDirectory] large_steps.dat]]
@@ -465,35 +474,296 @@ test large-9 {rail outputs above the supply fail} -setup {
     file delete $path
 } -returnCodes error -match glob -result {large: rail outputs*}
 
-test large-10 {the current limits print in mA/us beside the slopes in V/us} -setup {
+test large-10 {a coil copy whose current never returns fails, with the copy named} -setup {
+    set path [write_steps [file join [temporaryDirectory] large_steps.dat] 30e6 45e6 6e6 1e3]
+} -body {
+    characterise::large_parameters [deck_figures large_deck_good.log] $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {large: coil copy, down step: *}
+
+# RAMPS
+test ramp-plan-1 {the slow ramps start 150 ns ahead of 1.6 V, the fast ones at the range's ends} -body {
+    set plan [characterise::ramp_plan]
+    list [lmap ramp [dict get $plan ramps] {format %.3f [dict get $ramp low]}] \
+        [lmap ramp [dict get $plan ramps] {format %.3f [dict get $ramp high]}] \
+        [format %.4g [dict get $plan fall]] [format %.4g [dict get $plan stop]]
+} -result {{1.225 0.850 0.800 0.800 0.800} {1.975 2.350 2.400 2.400 2.400} 5e-07 8e-07}
+
+test ramp-plan-2 {labels that a figure name can hold} -body {
+    lmap slope {2.5e6 10e6 25e6 0.75e6} {characterise::ramp_label $slope}
+} -result {2p5 10 25 0p75}
+
+test ramp-plan-3 {the reference is half the output, rising and then falling} -body {
+    set text [dict get [characterise::ramp_substitutions [characterise::ramp_plan]] @RAMP_SOURCES@]
+    lindex [split $text \n] 0
+} -result {Vref_1 ref_1 0 dc 0.6125 pwl(0 0.6125 1e-07 0.6125 4e-07 0.9875 5e-07 0.9875 8e-07 0.6125)}
+
+# An output that follows twice the reference late by delay, so that its lag where it
+# passes 1.6 V is the slope times the delay
+proc ramp_table {path plan delays_up delays_down {skip {}}} {
+    set rise [dict get $plan rise]
+    set fall [dict get $plan fall]
+    set times {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        lappend times [expr {$k * 1e-9 * [dict get $plan stop] / 1e-6}]
+    }
+    set columns [dict create time $times]
+    set header time
+    set index 0
+    foreach ramp [dict get $plan ramps] up $delays_up down $delays_down {
+        incr index
+        dict with ramp {}
+        set corners [list $rise $low [expr {$rise + $duration}] $high $fall $high [expr {$fall + $duration}] $low]
+        set reference [lmap time $times {expr {[ramp_at $corners $time] / 2.0}}]
+        set output [lmap time $times {
+            expr {$time < $fall ? [ramp_at $corners [expr {$time - $up}]]
+                : [ramp_at $corners [expr {$time - $down}]]}
+        }]
+        if {"vout_$index" ne $skip} {
+            dict set columns vout_$index $output
+            append header " vout_$index"
+        }
+        dict set columns ref_$index $reference
+        append header " ref_$index"
+    }
+    set channel [open $path w]
+    puts $channel $header
+    set names [lrange $header 0 end]
+    for {set k 0} {$k < [llength $times]} {incr k} {
+        puts $channel [join [lmap name $names {format %.9e [lindex [dict get $columns $name] $k]}]]
+    }
+    close $channel
+    return $path
+}
+
+test ramp-lag-1 {a rising output 10 ns late on a 10 V/us ramp lags by 100 mV} -body {
+    set times {}
+    set reference {}
+    set output {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set time [expr {$k * 1e-9}]
+        lappend times $time
+        lappend reference [expr {0.4 + max(0.0, $time - 100e-9) * 5e6}]
+        lappend output [expr {0.8 + max(0.0, $time - 110e-9) * 10e6}]
+    }
+    format %.4f [characterise::ramp_lag $times $reference $output 100e-9 400e-9 1]
+} -result 0.1000
+
+test ramp-lag-2 {a falling output 5 ns late on a 20 V/us ramp lags by 100 mV, read as a fall only} -body {
+    set times {}
+    set reference {}
+    set output {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set time [expr {$k * 1e-9}]
+        lappend times $time
+        lappend reference [expr {max(0.4, 1.2 - max(0.0, $time - 100e-9) * 10e6)}]
+        lappend output [expr {max(0.8, 2.4 - max(0.0, $time - 105e-9) * 20e6)}]
+    }
+    list [format %.4f [characterise::ramp_lag $times $reference $output 100e-9 400e-9 -1]] \
+        [catch {characterise::ramp_lag $times $reference $output 100e-9 400e-9 1} message] $message
+} -result {0.1000 1 {the output is already at 2.4000 V when the ramp starts}}
+
+test ramp-lags-1 {lags of every copy in both directions, known answers} -setup {
+    set plan [characterise::ramp_plan]
+    set path [ramp_table [file join [temporaryDirectory] ramps.dat] $plan \
+        {12e-9 13e-9 14e-9 15e-9 16e-9} {10e-9 9e-9 8e-9 7e-9 6e-9}]
+} -body {
+    set lags [characterise::ramp_lags $path $plan ramps.spice]
+    dict map {direction values} $lags {lmap value $values {format %.1f [expr {$value * 1e3}]}}
+} -cleanup {
+    file delete $path
+} -result {up {30.0 65.0 140.0 225.0 400.0} down {25.0 45.0 80.0 105.0 150.0}}
+
+test ramp-lags-2 {a lag that shrinks as the slope grows fails} -setup {
+    set plan [characterise::ramp_plan]
+    set path [ramp_table [file join [temporaryDirectory] ramps.dat] $plan \
+        {12e-9 13e-9 14e-9 15e-9 16e-9} {10e-9 9e-9 8e-9 3e-9 2e-9}]
+} -body {
+    characterise::ramp_lags $path $plan ramps.spice
+} -cleanup {
+    file delete $path
+} -returnCodes error -result {ramps.spice: down ramp at 15 V/us lags by 45.0 mV, no more than the slower ramp's 80.0 mV}
+
+test ramp-lags-3 {an output ahead of its target fails} -setup {
+    set plan [characterise::ramp_plan]
+    set path [ramp_table [file join [temporaryDirectory] ramps.dat] $plan \
+        {-2e-9 13e-9 14e-9 15e-9 16e-9} {10e-9 9e-9 8e-9 7e-9 6e-9}]
+} -body {
+    characterise::ramp_lags $path $plan ramps.spice
+} -cleanup {
+    file delete $path
+} -returnCodes error -result {ramps.spice: up ramp at 2.5 V/us lags by -5.0 mV}
+
+test ramp-lags-4 {an output that never gets to 1.6 V fails} -setup {
+    set plan [characterise::ramp_plan]
+    set path [ramp_table [file join [temporaryDirectory] ramps.dat] $plan \
+        {12e-9 13e-9 14e-9 15e-9 16e-9} {10e-9 9e-9 8e-9 7e-9 300e-9}]
+} -body {
+    characterise::ramp_lags $path $plan ramps.spice
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {ramps.spice: down ramp at 25 V/us: the output never passes 1.60 V falling*}
+
+test ramp-lags-5 {a table without a copy's output fails} -setup {
+    set plan [characterise::ramp_plan]
+    set path [ramp_table [file join [temporaryDirectory] ramps.dat] $plan \
+        {12e-9 13e-9 14e-9 15e-9 16e-9} {10e-9 9e-9 8e-9 7e-9 6e-9} vout_3]
+} -body {
+    characterise::ramp_lags $path $plan ramps.spice
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*has no column vout_3*}
+
+test ramp-lags-6 {a garbled table fails} -body {
+    characterise::ramp_lags [file join $cases ramps_garbled.dat] [characterise::ramp_plan] ramps.spice
+} -returnCodes error -match glob -result {*non-numeric field 'nan'*}
+
+test ramp-lags-7 {a missing table fails} -body {
+    characterise::ramp_lags [file join $cases no_such_ramps.dat] [characterise::ramp_plan] ramps.spice
+} -returnCodes error -match glob -result {cannot read data file*}
+
+# STEADY RAMP
+set rate_per_lag [expr {2 * acos(-1) * 18e6 * 0.7}]
+
+test steady-1 {with no booster and a far slew the lag is the pole pair's, slope / (2 pi f0 q)} -body {
+    format %.3f [expr {[characterise::steady_lag 10e6 1e12 0.0 0.1 $rate_per_lag 0.01] * 1e3}]
+} -result 126.313
+
+test steady-2 {inside the dead zone the booster adds nothing, beyond it the gain} -body {
+    set inside [characterise::booster 0.02 60e6 0.07 0.01]
+    set beyond [characterise::booster 0.27 60e6 0.07 0.01]
+    list [expr {$inside < 0.02e6}] [format %.3f [expr {$beyond * 1e-6}]]
+} -result {1 12.000}
+
+test steady-3 {twice the gain adds twice the slope} -body {
+    format %.3f [expr {[characterise::booster 0.27 120e6 0.07 0.01] / [characterise::booster 0.27 60e6 0.07 0.01]}]
+} -result 2.000
+
+test steady-4 {the inverse of the steady slope} -body {
+    set lag [characterise::steady_lag 12e6 8e6 60e6 0.07 $rate_per_lag 0.01]
+    format %.4f [expr {[characterise::steady_slope $lag 8e6 60e6 0.07 $rate_per_lag 0.01] * 1e-6}]
+} -result 12.0000
+
+test steady-5 {the output impedance's drop comes off the lag, about 1 ns at 53 nH into 50 ohm} -body {
+    list [format %.3f [expr {[characterise::stage_lag 0.100 10e6 53e-9 0.05] * 1e3}]] \
+        [catch {characterise::stage_lag 0.005 10e6 53e-9 0.05}]
+} -result {89.350 1}
+
+# FIT
+proc synthetic_lags {slopes main gain dead} {
+    lmap slope $slopes {
+        characterise::steady_lag $slope $main $gain $dead $::rate_per_lag 0.01
+    }
+}
+
+# Each value within 5% of its own
+proc within {values expected} {
+    lmap value $values reference $expected {expr {abs($value - $reference) <= 0.05 * abs($reference)}}
+}
+
+set slopes {2.5e6 5e6 10e6 15e6 25e6}
+
+test fit-1 {a rise's main slew, booster gain and dead zone are found again} -body {
+    set lags [synthetic_lags $slopes 8e6 60e6 0.07]
+    set fit [characterise::fit_direction $slopes $lags 50e6 $rate_per_lag]
+    list [match_near {8e6 0.4e6} [dict get $fit main]] [match_near {60e6 3e6} [dict get $fit gain]] \
+        [match_near {0.07 0.0035} [dict get $fit dead]] [expr {[dict get $fit misfit] < 1e-3}]
+} -result {1 1 1 1}
+
+test fit-2 {a main path that saturates early and a wide dead zone} -body {
+    set lags [synthetic_lags $slopes 4e6 30e6 0.12]
+    set fit [characterise::fit_direction $slopes $lags 35e6 $rate_per_lag]
+    list [match_near {4e6 0.2e6} [dict get $fit main]] [match_near {30e6 1.5e6} [dict get $fit gain]] \
+        [match_near {0.12 0.005} [dict get $fit dead]] [expr {[dict get $fit misfit] < 1e-3}]
+} -result {1 1 1 1}
+
+test fit-3 {the main path stays slower than the full step} -body {
+    set lags [synthetic_lags $slopes 40e6 20e6 0.05]
+    expr {[dict get [characterise::fit_direction $slopes $lags 20e6 $rate_per_lag] main] < 20e6}
+} -result 1
+
+test fit-4 {rise and fall swapped read swapped, both orders} -body {
+    set rise [synthetic_lags $slopes 8e6 60e6 0.07]
+    set fall [synthetic_lags $slopes 4e6 30e6 0.12]
+    set plan [characterise::ramp_plan]
+    set drop [expr {53e-9 / 50.0 + 0.05 * 100e-12}]
+    set outer [lmap list [list $rise $fall] {
+        lmap lag $list slope $slopes {expr {$lag + $slope * $drop}}
+    }]
+    set straight [characterise::ramp_parameters [dict create up [lindex $outer 0] down [lindex $outer 1]] \
+        $plan 50e6 35e6 18e6 0.7 53e-9 0.05]
+    set swapped [characterise::ramp_parameters [dict create up [lindex $outer 1] down [lindex $outer 0]] \
+        $plan 35e6 50e6 18e6 0.7 53e-9 0.05]
+    set names {main_slew_up main_slew_down dead_zone_up dead_zone_down}
+    list [within [lmap name $names {dict get $straight $name}] {8e6 4e6 0.07 0.12}] \
+        [within [lmap name $names {dict get $swapped $name}] {4e6 8e6 0.12 0.07}]
+} -result {{1 1 1 1} {1 1 1 1}}
+
+test fit-5 {the excess that the model shows on a ramp comes off the lag before the fit} -body {
+    set lags [synthetic_lags $slopes 8e6 60e6 0.07]
+    set plan [characterise::ramp_plan]
+    set drop [expr {53e-9 / 50.0 + 0.05 * 100e-12}]
+    set excess {0.0 0.0 0.001 0.004 0.02}
+    set outer [lmap lag $lags slope $slopes more $excess {expr {$lag + $slope * $drop + $more}}]
+    set fit [characterise::ramp_parameters [dict create up $outer down $outer] $plan 50e6 50e6 18e6 0.7 \
+        53e-9 0.05 [dict create up $excess down $excess]]
+    within [list [dict get $fit main_slew_up] [dict get $fit boost_gain_up] [dict get $fit dead_zone_up]] \
+        {8e6 60e6 0.07}
+} -result {1 1 1}
+
+test fit-6 {two ramps cannot fit three parameters} -body {
+    characterise::fit_direction {5e6 10e6} {0.05 0.1} 50e6 $rate_per_lag
+} -returnCodes error -match glob -result {a fit of three parameters needs at least three ramps*}
+
+test fit-7 {a garbled lag fails} -body {
+    characterise::fit_direction {5e6 10e6 20e6} {0.05 nan 0.2} 50e6 $rate_per_lag
+} -returnCodes error -result {no ramp fit with a value of 'nan'}
+
+test fit-8 {a full step below 1.1 V/us has no fit} -body {
+    characterise::fit_direction {5e6 10e6 20e6} {0.05 0.1 0.2} 1e6 $rate_per_lag
+} -returnCodes error -match glob -result {no ramp fit below a full step*}
+
+test print-1 {the slope parameters print in V/us, 1/us and mV beside the large deck's checks} -setup {
     set path [write_steps [file join [temporaryDirectory] large_steps.dat]]
     set ::env(SIGNOFF_VDD) 3.3
 } -body {
     set parameters [dict merge {window 0.0128 delay 3.4e-8 sense_gain 0.334 gain 2 f0 2e7 q 0.6
         r_out 0.05 l_eff 5.3e-8 ron_p 0.83 ron_n 0.57 i_quiescent 0.0036 i_class_ab 0.0018
-        class_ab_check 0 e_switch 1.1e-9 i_static_high 5.1e-4 i_static_low 5.2e-4} \
+        class_ab_check 0 e_switch 1.1e-9 i_static_high 5.1e-4 i_static_low 5.2e-4
+        main_slew_up 8e6 main_slew_down 15e6 boost_gain_up 6e7 boost_gain_down 1e8 dead_zone_up 0.07
+        dead_zone_down 0.05 boost_knee 0.01
+        ramp_misfit_up 0.002 ramp_misfit_down 0.003} \
         [characterise::large_parameters [deck_figures large_deck_good.log] $path]]
     characterise::print_parameters $parameters
 } -cleanup {
     file delete $path
-} -match glob -output {*param_slew_up_v_per_us = 30
-param_slew_down_v_per_us = 45
-param_current_slew_up_ma_per_us = 1120
-param_current_slew_down_ma_per_us = 1600
-*current_pa_up_ma_per_us = 600
-current_pa_down_ma_per_us = 900
+} -match glob -output {*param_main_slew_up_v_per_us = 8
+param_main_slew_down_v_per_us = 15
+param_boost_gain_up_per_us = 60
+param_boost_gain_down_per_us = 100
+param_dead_zone_up_mv = 70
+param_dead_zone_down_mv = 50
+param_boost_knee_mv = 10
+param_ramp_misfit_up_pct = 0.2
+param_ramp_misfit_down_pct = 0.3
+*slew_large_up_v_per_us = 30
+*current_coil_up_ma_per_us = 6000
+current_coil_down_ma_per_us = 9000
 *}
 
 # MODEL CARD
 test card-1 {every parameter reaches the card} -body {
-    set parameters {gain 2 f0 2e7 q 0.6 slew_up 3e7 slew_down 2.5e7 current_slew_up 1.12e6
-        current_slew_down 1.6e6 headroom_p 0.12 headroom_n 0.07
+    set parameters {gain 2 f0 2e7 q 0.6 main_slew_up 8e6 main_slew_down 1.5e7 boost_gain_up 6e7
+        boost_gain_down 1e8 dead_zone_up 0.07 dead_zone_down 0.05 boost_knee 0.01
+        headroom_p 0.12 headroom_n 0.07
         r_out 0.05 l_eff 5.3e-8 window 0.0128 sense_gain 0.334 delay 3.4e-8 ron_p 0.83 ron_n 0.57
         i_quiescent 0.0036 i_class_ab 0.0018 e_switch 1.1e-9 i_static_high 5.1e-4 i_static_low 5.2e-4}
     set card [characterise::model_card $parameters]
     list [regexp -all {\+ [a-z_0-9]+=} $card] [regexp {sense_gain=0.334\M} $card] [regexp {inductance=1e-05} $card] \
-        [regexp {i_static_low=0.00052\M} $card] [regexp {current_slew_down=1.6e\+06\M} $card]
-} -result {21 1 1 1 1}
+        [regexp {i_static_low=0.00052\M} $card] [regexp {dead_zone_down=0.05\M} $card] \
+        [regexp {\+ slew_up=|current_slew} $card]
+} -result {24 1 1 1 1 0}
 
 test card-2 {a missing parameter fails} -body {
     characterise::model_card {gain 2}

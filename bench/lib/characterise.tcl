@@ -14,8 +14,17 @@ namespace eval characterise {
     variable power_frequency 2e6        ;# the power deck's SW rate
     variable power_tolerance_pct 10     ;# model against power deck on the stage loss
     variable step_times {100e-9 700e-9 1.3e-6}   ;# the large deck's rise, fall and end
+    variable coil_times {300e-9 900e-9 1.3e-6}   ;# its coil-current step and return
     variable current_band 2e-3          ;# settling band of i_lin on the large deck's steps
     variable current_step 10e-3         ;# smallest swing of i_lin through crossover
+    variable ramp_slopes {2.5e6 5e6 10e6 15e6 25e6}   ;# output V/s
+    variable ramp_range {0.8 2.4}
+    variable ramp_start 100e-9
+    variable ramp_lead 150e-9           ;# from the ramp's start to its target's crossing
+    variable ramp_hold 100e-9
+    variable boost_knee 10e-3
+    variable pa_resistance 50.0
+    variable pa_capacitance 100e-12
 }
 
 # COMPLEX ARITHMETIC
@@ -242,52 +251,383 @@ proc characterise::crossover_step {times vout ilin t_step t_end direction} {
     return [dict create slope $slope current_rate $rate]
 }
 
-# The PA copy gives the slopes. The current limit is the rate of i_lin over the 20 to
-# 80% span of its own swing on the heavy copy, which swings twice the PA copy's
-# current in the same step. On the PA load i_lin only follows the slope, and a limit
-# at its rate there would slow the step a second time.
+# The PA copy gives the full-drive slopes, which bound the main path's, and the small
+# copy those of a 0.2 V step, a check. The coil copy's i_lin rate is a record: the stage has no
+# current limit of its own if it follows a 1 ns coil step far faster than any slope
+# asks of it.
 proc characterise::large_parameters {figures table} {
     variable step_times
+    variable coil_times
+    variable current_band
+    variable current_step
     required_figures $figures {top_v bottom_v rail_v} large.spice
     dict with figures {}
     if {!($bottom_v >= 0 && $bottom_v < $top_v && $top_v <= $rail_v)} {
         return -code error "large: rail outputs of $bottom_v and $top_v V against a $rail_v V supply"
     }
-    set data [measure::read_data $table {vout_pa ilin_pa vout_heavy ilin_heavy vout_small}]
+    set data [measure::read_data $table {vout_pa ilin_pa vout_small ilin_coil}]
     set times [dict get $data time]
-    lassign $step_times rise fall stop
 
+    lassign $step_times rise fall stop
     set steps [dict create]
-    foreach copy {pa heavy} {
-        foreach {name direction t_step t_end} [list up 1 $rise $fall down -1 $fall $stop] {
-            if {[catch {crossover_step $times [dict get $data vout_$copy] [dict get $data ilin_$copy] \
-                    $t_step $t_end $direction} result]} {
-                return -code error "large: $copy copy, $name step: $result"
-            }
-            dict set steps $copy $name $result
-        }
-    }
-    set small [dict create]
     foreach {name direction t_step t_end} [list up 1 $rise $fall down -1 $fall $stop] {
+        if {[catch {crossover_step $times [dict get $data vout_pa] [dict get $data ilin_pa] \
+                $t_step $t_end $direction} result]} {
+            return -code error "large: PA copy, $name step: $result"
+        }
+        dict set steps pa $name $result
         if {[catch {measure::step_response $times [dict get $data vout_small] $t_step $t_end \
                 -direction $direction} result]} {
             return -code error "large: small copy, $name step: $result"
         }
-        dict set small $name [dict get $result slope_v_per_s]
+        dict set steps small $name [dict get $result slope_v_per_s]
+    }
+
+    lassign $coil_times rise fall stop
+    foreach {name direction t_step t_end} [list up 1 $rise $fall down -1 $fall $stop] {
+        if {[catch {measure::step_response $times [dict get $data ilin_coil] $t_step $t_end \
+                -direction $direction -min_step $current_step -band $current_band} result]} {
+            return -code error "large: coil copy, $name step: $result"
+        }
+        dict set steps coil $name [dict get $result slope_v_per_s]
     }
 
     return [dict create \
-        slew_up [dict get $steps pa up slope] slew_down [dict get $steps pa down slope] \
-        current_slew_up [dict get $steps heavy up current_rate] \
-        current_slew_down [dict get $steps heavy down current_rate] \
+        full_slew_up [dict get $steps pa up slope] full_slew_down [dict get $steps pa down slope] \
         headroom_p [expr {max(0.0, $rail_v - $top_v)}] headroom_n [expr {max(0.0, $bottom_v)}] \
         large_deck [dict create \
-            slew_heavy_up_v_per_us [expr {[dict get $steps heavy up slope] * 1e-6}] \
-            slew_heavy_down_v_per_us [expr {[dict get $steps heavy down slope] * 1e-6}] \
-            slew_small_up_v_per_us [expr {[dict get $small up] * 1e-6}] \
-            slew_small_down_v_per_us [expr {[dict get $small down] * 1e-6}] \
+            slew_large_up_v_per_us [expr {[dict get $steps pa up slope] * 1e-6}] \
+            slew_large_down_v_per_us [expr {[dict get $steps pa down slope] * 1e-6}] \
+            slew_small_up_v_per_us [expr {[dict get $steps small up] * 1e-6}] \
+            slew_small_down_v_per_us [expr {[dict get $steps small down] * 1e-6}] \
             current_pa_up_ma_per_us [expr {[dict get $steps pa up current_rate] * 1e-3}] \
-            current_pa_down_ma_per_us [expr {[dict get $steps pa down current_rate] * 1e-3}]]]
+            current_pa_down_ma_per_us [expr {[dict get $steps pa down current_rate] * 1e-3}] \
+            current_coil_up_ma_per_us [expr {[dict get $steps coil up] * 1e-3}] \
+            current_coil_down_ma_per_us [expr {[dict get $steps coil down] * 1e-3}]]]
+}
+
+# RAMPS
+# Every copy starts its output ramp ramp_lead before the target passes 1.6 V, or at
+# the range's end if that comes first, and runs as far past it. The falling ramp
+# starts from where the rising one stopped, once every copy has stopped.
+proc characterise::ramp_plan {} {
+    variable ramp_slopes
+    variable ramp_range
+    variable ramp_start
+    variable ramp_lead
+    variable ramp_hold
+    variable output_level
+    lassign $ramp_range bottom top
+    set longest 0.0
+    set ramps {}
+    foreach slope $ramp_slopes {
+        set low [expr {max($bottom, $output_level - $slope * $ramp_lead)}]
+        set high [expr {min($top, $output_level + $slope * $ramp_lead)}]
+        set duration [expr {($high - $low) / $slope}]
+        set longest [expr {max($longest, $duration)}]
+        lappend ramps [dict create slope $slope low $low high $high duration $duration]
+    }
+    set fall [expr {$ramp_start + $longest + $ramp_hold}]
+    set stop [expr {$fall + $longest}]
+    return [dict create rise $ramp_start fall $fall stop $stop ramps $ramps]
+}
+
+# 2.5e6 V/s reads 2p5, as a figure name can hold it
+proc characterise::ramp_label {slope} {
+    return [string map {. p} [format %g [expr {$slope * 1e-6}]]]
+}
+
+# Sources, saved vectors and table columns of the ramp copies, for both ramp decks.
+# The reference is half the output.
+proc characterise::ramp_substitutions {plan} {
+    set rise [dict get $plan rise]
+    set fall [dict get $plan fall]
+    set sources {}
+    set saves {}
+    set columns {}
+    set names {}
+    set index 0
+    foreach ramp [dict get $plan ramps] {
+        incr index
+        dict with ramp {}
+        set points [list 0 [expr {$low / 2}] $rise [expr {$low / 2}] [expr {$rise + $duration}] \
+            [expr {$high / 2}] $fall [expr {$high / 2}] [expr {$fall + $duration}] [expr {$low / 2}]]
+        lappend sources [format "Vref_%d ref_%d 0 dc %.6g pwl(%s)" $index $index [expr {$low / 2}] \
+            [join [lmap point $points {format %.6g $point}]]]
+        lappend sources "Xramp_$index ref_$index out_$index vdd ramp_copy"
+        lappend saves "v(ref_$index) v(out_$index)"
+        lappend columns "let ref_$index = v(ref_$index)" "let vout_$index = v(out_$index)"
+        lappend names ref_$index vout_$index
+    }
+    return [list @RAMP_SOURCES@ [join $sources \n] @RAMP_SAVES@ [join $saves] \
+        @RAMP_COLUMNS@ [join $columns \n] @RAMP_NAMES@ [join $names] \
+        @STOP@ [format %.6g [dict get $plan stop]]]
+}
+
+# Lag of the output behind twice the reference, taken where the output first passes
+# the level in the ramp's direction inside [t1, t2]
+proc characterise::ramp_lag {times reference output t1 t2 direction {level 1.6}} {
+    set first [measure::find_index $times $t1]
+    if {$direction * ([lindex $output $first] - $level) >= 0} {
+        return -code error [format "the output is already at %.4f V when the ramp starts" \
+            [lindex $output $first]]
+    }
+    set count [llength $times]
+    for {set k [expr {$first + 1}]} {$k < $count && [lindex $times $k] <= $t2} {incr k} {
+        set va [lindex $output $k-1]
+        set vb [lindex $output $k]
+        if {$direction * ($vb - $level) >= 0 && $direction * ($va - $level) < 0} {
+            set ta [lindex $times $k-1]
+            set time [expr {$ta + ($level - $va) / ($vb - $va) * ([lindex $times $k] - $ta)}]
+            set target [expr {2.0 * [measure::value_at $times $reference $time]}]
+            return [expr {$direction * ($target - $level)}]
+        }
+    }
+    return -code error [format "the output never passes %.2f V %s between %.4g and %.4g s" \
+        $level [expr {$direction > 0 ? "rising" : "falling"}] $t1 $t2]
+}
+
+# Lags of every copy in each direction, in the plan's order of slopes. A lag must be
+# positive, inside the range, and grow with the slope.
+proc characterise::ramp_lags {table plan source} {
+    variable ramp_range
+    set count [llength [dict get $plan ramps]]
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend names ref_$index vout_$index
+    }
+    set data [measure::read_data $table $names]
+    set times [dict get $data time]
+    set windows [list up 1 [dict get $plan rise] [dict get $plan fall] \
+        down -1 [dict get $plan fall] [dict get $plan stop]]
+    set lags [dict create up {} down {}]
+    foreach {name direction t1 t2} $windows {
+        set previous 0.0
+        set index 0
+        foreach ramp [dict get $plan ramps] {
+            incr index
+            set label [format %g [expr {[dict get $ramp slope] * 1e-6}]]
+            if {[catch {ramp_lag $times [dict get $data ref_$index] [dict get $data vout_$index] \
+                    $t1 $t2 $direction} lag]} {
+                return -code error "$source: $name ramp at $label V/us: $lag"
+            }
+            if {!($lag > 0 && $lag < [lindex $ramp_range 1] - [lindex $ramp_range 0])} {
+                return -code error [format "%s: %s ramp at %s V/us lags by %.1f mV" $source $name \
+                    $label [expr {$lag * 1e3}]]
+            }
+            if {$lag <= $previous} {
+                return -code error [format "%s: %s ramp at %s V/us lags by %.1f mV, no more than\
+                    the slower ramp's %.1f mV" $source $name $label [expr {$lag * 1e3}] \
+                    [expr {$previous * 1e3}]]
+            }
+            dict lappend lags $name $lag
+            set previous $lag
+        }
+    }
+    return $lags
+}
+
+# STEADY RAMP
+# On a steady ramp the pole pair's second state is still, so it asks for the slope
+# 2 pi f0 q times the lag, and the main path's soft limit and the booster together give
+# the ramp's slope. This ignores the other direction's booster and the smooth choice of
+# the main path's direction, both far below a millivolt of lag on these ramps. The output
+# trails the pole pair by the drop across r_out and L_eff, which on a steady ramp through
+# the PA load at the crossing is the slope times (L_eff / R + r_out C), about 1 ns.
+proc characterise::softplus {u} {
+    if {$u > 30} {
+        return $u
+    }
+    return [expr {log(1.0 + exp($u))}]
+}
+
+proc characterise::booster {lag gain dead knee} {
+    return [expr {$gain * $knee * [softplus [expr {($lag - $dead) / $knee}]]}]
+}
+
+proc characterise::steady_slope {lag main gain dead rate_per_lag knee} {
+    return [expr {$main * tanh($rate_per_lag * $lag / $main) + [booster $lag $gain $dead $knee]}]
+}
+
+# The lag at which the stage holds a steady slope, by bisection
+proc characterise::steady_lag {slope main gain dead rate_per_lag knee} {
+    set low 0.0
+    set high 10.0
+    if {[steady_slope $high $main $gain $dead $rate_per_lag $knee] <= $slope} {
+        return -code error [format "no lag holds %.4g V/us" [expr {$slope * 1e-6}]]
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[steady_slope $middle $main $gain $dead $rate_per_lag $knee] < $slope} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Relative rms misfit of the ramps' slopes
+proc characterise::ramp_misfit {slopes lags main gain dead rate_per_lag knee} {
+    set sum 0.0
+    foreach slope $slopes lag $lags {
+        set model [steady_slope $lag $main $gain $dead $rate_per_lag $knee]
+        set sum [expr {$sum + (($model - $slope) / $slope) ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $slopes])}]
+}
+
+# Pattern search from one point of log slew, log gain and dead zone
+proc characterise::search_ramp_fit {point misfit slopes lags full_slew rate_per_lag knee} {
+    set steps [list [expr {log(10) / 10.0}] [expr {log(10) / 6.0}] 0.02]
+    for {set round 0} {$round < 300 && [lindex $steps 2] > 1e-5} {incr round} {
+        set moved 0
+        foreach axis {0 1 2} {
+            foreach sign {1 -1} {
+                set trial [lreplace $point $axis $axis \
+                    [expr {[lindex $point $axis] + $sign * [lindex $steps $axis]}]]
+                lassign $trial log_main log_gain dead
+                if {$dead < 0 || exp($log_main) >= $full_slew} {
+                    continue
+                }
+                set value [ramp_misfit $slopes $lags [expr {exp($log_main)}] [expr {exp($log_gain)}] \
+                    $dead $rate_per_lag $knee]
+                if {$value < $misfit} {
+                    set misfit $value
+                    set point $trial
+                    set moved 1
+                }
+            }
+        }
+        if {!$moved} {
+            set steps [lmap step $steps {expr {$step / 2.0}}]
+        }
+    }
+    return [list $misfit $point]
+}
+
+# FIT
+# The main path's slew, the booster's gain and its dead zone of one direction, by a
+# grid in log slew, log gain and dead zone, then a pattern search. The main path alone
+# is slower than the full step. Where the booster turns on before the main path
+# saturates, the ramps barely see the main path's slew and the fit may place it anywhere
+# below the full step's.
+proc characterise::fit_direction {slopes lags full_slew rate_per_lag {knee {}}} {
+    variable boost_knee
+    if {$knee eq ""} {
+        set knee $boost_knee
+    }
+    if {$full_slew < 1.1e6} {
+        return -code error [format "no ramp fit below a full step of %.3g V/us" [expr {$full_slew * 1e-6}]]
+    }
+    if {[llength $slopes] < 3 || [llength $slopes] != [llength $lags]} {
+        return -code error "a fit of three parameters needs at least three ramps, got\
+            [llength $slopes] slopes and [llength $lags] lags"
+    }
+    foreach value [concat $slopes $lags [list $full_slew $rate_per_lag]] {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            return -code error "no ramp fit with a value of '$value'"
+        }
+    }
+
+    set grid {}
+    for {set i 0} {$i <= 24} {incr i} {
+        set main [expr {1e6 * 10 ** ($i / 10.0)}]
+        if {$main >= $full_slew} {
+            break
+        }
+        for {set j 0} {$j <= 30} {incr j} {
+            set gain [expr {1e5 * 10 ** ($j / 6.0)}]
+            for {set k 0} {$k <= 25} {incr k} {
+                set dead [expr {$k * 0.02}]
+                set misfit [ramp_misfit $slopes $lags $main $gain $dead $rate_per_lag $knee]
+                lappend grid [list $misfit [expr {log($main)}] [expr {log($gain)}] $dead]
+            }
+        }
+    }
+
+    # The misfit has more than one valley, so the search starts from the best few points.
+    set best Inf
+    foreach start [lrange [lsort -real -index 0 $grid] 0 7] {
+        lassign $start start_misfit log_main log_gain dead
+        set trial [search_ramp_fit [list $log_main $log_gain $dead] $start_misfit $slopes $lags \
+            $full_slew $rate_per_lag $knee]
+        if {[lindex $trial 0] < $best} {
+            lassign $trial best point
+        }
+    }
+    lassign $point log_main log_gain dead
+    set main [expr {exp($log_main)}]
+    return [dict create main $main gain [expr {exp($log_gain)}] dead $dead misfit $best]
+}
+
+proc characterise::stage_lag {lag slope l_eff r_out} {
+    variable pa_resistance
+    variable pa_capacitance
+    set inner [expr {$lag - $slope * ($l_eff / $pa_resistance + $r_out * $pa_capacitance)}]
+    if {!($inner > 0)} {
+        return -code error [format "a lag of %.1f mV at %.4g V/us is less than the output\
+            impedance's own drop" [expr {$lag * 1e3}] [expr {$slope * 1e-6}]]
+    }
+    return $inner
+}
+
+# The slope parameters of both directions from the ramps' lags, each lag first taken
+# back to the pole pair's own by the output impedance's drop and by an excess of its own.
+# The excess is the model's lag on the same ramp less its steady lag, because the fast
+# ramps start too close to 1.6 V to settle (5% of the slope at 25 V/us).
+proc characterise::ramp_parameters {lags plan full_slew_up full_slew_down f0 q l_eff r_out {excess {}}} {
+    variable boost_knee
+    variable pi
+    set slopes [lmap ramp [dict get $plan ramps] {dict get $ramp slope}]
+    set rate_per_lag [expr {2 * $pi * $f0 * $q}]
+    set parameters [dict create boost_knee $boost_knee]
+    foreach direction {up down} full_slew [list $full_slew_up $full_slew_down] {
+        set extra [expr {$excess eq "" ? [lrepeat [llength $slopes] 0.0] : [dict get $excess $direction]}]
+        set inner [lmap lag [dict get $lags $direction] slope $slopes more $extra {
+            stage_lag [expr {$lag - $more}] $slope $l_eff $r_out
+        }]
+        set fit [fit_direction $slopes $inner $full_slew $rate_per_lag]
+        dict set parameters main_slew_$direction [dict get $fit main]
+        dict set parameters boost_gain_$direction [dict get $fit gain]
+        dict set parameters dead_zone_$direction [dict get $fit dead]
+        dict set parameters ramp_misfit_$direction [dict get $fit misfit]
+    }
+    return $parameters
+}
+
+# The model's lag on each ramp less its steady lag, with the output impedance's drop
+proc characterise::ramp_excess {lags plan parameters} {
+    variable pi
+    variable pa_resistance
+    variable pa_capacitance
+    set rate_per_lag [expr {2 * $pi * [dict get $parameters f0] * [dict get $parameters q]}]
+    set drop [expr {[dict get $parameters l_eff] / $pa_resistance
+        + [dict get $parameters r_out] * $pa_capacitance}]
+    set excess [dict create]
+    foreach direction {up down} {
+        dict set excess $direction [lmap ramp [dict get $plan ramps] lag [dict get $lags $direction] {
+            set slope [dict get $ramp slope]
+            set steady [steady_lag $slope [dict get $parameters main_slew_$direction] \
+                [dict get $parameters boost_gain_$direction] [dict get $parameters dead_zone_$direction] \
+                $rate_per_lag [dict get $parameters boost_knee]]
+            expr {$lag - $steady - $slope * $drop}
+        }]
+    }
+    return $excess
+}
+
+# The fit on the steady relation, then once more with the excess that the model shows
+# on the ramps with the first fit's parameters
+proc characterise::slope_parameters {folder parameters lags plan} {
+    set arguments [list $lags $plan [dict get $parameters full_slew_up] \
+        [dict get $parameters full_slew_down] [dict get $parameters f0] [dict get $parameters q] \
+        [dict get $parameters l_eff] [dict get $parameters r_out]]
+    set first [dict merge $parameters [ramp_parameters {*}$arguments]]
+    set osdi [compile_model [file join $folder model]]
+    set model [model_ramps $folder $first $osdi]
+    set excess [ramp_excess [dict get $model lags] $plan $first]
+    return [dict merge $parameters [ramp_parameters {*}$arguments $excess] [dict create ramp_excess $excess]]
 }
 
 # DECKS
@@ -395,9 +735,11 @@ proc characterise::blocks {folder} {
     # The decks run two at a time, longest first, beside whatever transistor run the
     # bench has started, so a bench never holds more than three ngspice runs while the
     # sign-off runs eight benches at once. Every deck is waited for before any fails.
+    set plan [ramp_plan]
     set decks_run [list \
         comparator [file join $decks comparator.spice] {window_mv delay_rise_ns delay_fall_ns} \
         large [file join $decks large.spice] {top_v bottom_v rail_v} \
+        ramps [file join $decks ramps.spice] {ramps_run} \
         linear [file join $decks linear.spice] {op_ok ilin_idle_a ilin_source_a ilin_sink_a
             supply_idle_a supply_source_a supply_sink_a sense_source_v sense_sink_v} \
         power [file join $decks power.spice] {ron_p_ohm ron_n_ohm stage_loss_mw coil_square_a2
@@ -406,12 +748,20 @@ proc characterise::blocks {folder} {
         static [file join $decks static.spice] {static_output_mw static_high_mw static_low_mw
             lx_high_v lx_low_v}]
     set errors {}
+    set substitutions [dict create ramps [ramp_substitutions $plan]]
     foreach {first first_template first_required second second_template second_required} $decks_run {
         set jobs [dict create]
         foreach name [list $first $second] template [list $first_template $second_template] {
-            dict set jobs $name [start_deck $template [file join $folder $name]]
+            if {$name eq ""} {
+                continue
+            }
+            set extra [expr {[dict exists $substitutions $name] ? [dict get $substitutions $name] : {}}]
+            dict set jobs $name [start_deck $template [file join $folder $name] {} $extra]
         }
         foreach name [list $first $second] required [list $first_required $second_required] {
+            if {$name eq ""} {
+                continue
+            }
             if {[catch {finish_deck [dict get $jobs $name] $required} result]} {
                 lappend errors $result
             } else {
@@ -464,6 +814,8 @@ proc characterise::blocks {folder} {
 
     # Linear stage, large signal
     set parameters [dict merge $parameters [large_parameters $large [file join $folder large large.dat]]]
+    set lags [ramp_lags [file join $folder ramps ramps.dat] $plan ramps.spice]
+    dict set parameters ramp_lags $lags
 
     # Power stage
     set parameters [dict merge $parameters [power_parameters $power $static $supply]]
@@ -474,7 +826,9 @@ proc characterise::blocks {folder} {
         return -code error "quiescent: the output does not regulate"
     }
     dict set parameters i_quiescent [expr {$iq_ma * 1e-3}]
-    return $parameters
+
+    # Slope, last because its fit runs the model
+    return [slope_parameters [file join $folder ramps_fit] $parameters $lags $plan]
 }
 
 # An AC table of wrdata, whose scale column is the frequency
@@ -512,8 +866,8 @@ proc characterise::nearest_index {values target} {
 proc characterise::model_card {parameters} {
     variable inductance
     variable coil_resistance
-    set names {gain f0 q slew_up slew_down current_slew_up current_slew_down headroom_p headroom_n
-        r_out l_eff window sense_gain delay ron_p ron_n i_quiescent i_class_ab e_switch
+    set names {gain f0 q main_slew_up main_slew_down boost_gain_up boost_gain_down dead_zone_up
+        dead_zone_down boost_knee headroom_p headroom_n r_out l_eff window sense_gain delay ron_p ron_n i_quiescent i_class_ab e_switch
         i_static_high i_static_low}
     set card [format ".model leotrack_model leotrack_avg (inductance=%.6g r_coil=%.6g" $inductance $coil_resistance]
     foreach name $names {
@@ -584,6 +938,49 @@ proc characterise::power_check {folder parameters osdi} {
     return [check_gap $gap]
 }
 
+# The model on the transistors' ramps, and on the large deck's two steps
+proc characterise::model_ramps {folder parameters osdi} {
+    variable root
+    variable step_times
+    set plan [ramp_plan]
+    run_model [file join $root bench model ramps_model.spice] $folder $parameters $osdi \
+        [ramp_substitutions $plan]
+    set table [file join $folder ramps.dat]
+    set lags [ramp_lags $table $plan ramps_model.spice]
+    set data [measure::read_data $table {vout_large vout_small}]
+    lassign $step_times rise fall stop
+    set slopes [dict create]
+    foreach copy {large small} {
+        foreach {name direction t_step t_end} [list up 1 $rise $fall down -1 $fall $stop] {
+            if {[catch {measure::step_response [dict get $data time] [dict get $data vout_$copy] \
+                    $t_step $t_end -direction $direction} result]} {
+                return -code error "ramps_model.spice: $copy step $name: $result"
+            }
+            dict set slopes $copy $name [dict get $result slope_v_per_s]
+        }
+    }
+    return [dict create lags $lags slopes $slopes]
+}
+
+# Transistors' and model's lag on each ramp, and the model's slopes on the steps
+proc characterise::print_ramps {transistors model} {
+    set plan [ramp_plan]
+    foreach direction {up down} {
+        foreach ramp [dict get $plan ramps] transistor [dict get $transistors $direction] \
+                modelled [dict get $model lags $direction] {
+            set label [ramp_label [dict get $ramp slope]]
+            puts [format "ramp_lag_%s_%s_transistors_mv = %.2f" $direction $label [expr {$transistor * 1e3}]]
+            puts [format "ramp_lag_%s_%s_model_mv = %.2f" $direction $label [expr {$modelled * 1e3}]]
+        }
+    }
+    foreach copy {large small} {
+        foreach direction {up down} {
+            puts [format "slew_%s_%s_model_v_per_us = %.3f" $copy $direction \
+                [expr {[dict get $model slopes $copy $direction] * 1e-6}]]
+        }
+    }
+}
+
 # Figures of the parameters, in the units that the datasheet prints
 proc characterise::print_parameters {parameters} {
     variable pi
@@ -594,10 +991,15 @@ proc characterise::print_parameters {parameters} {
         param_gain gain 1
         param_f0_mhz f0 1e-6
         param_q q 1
-        param_slew_up_v_per_us slew_up 1e-6
-        param_slew_down_v_per_us slew_down 1e-6
-        param_current_slew_up_ma_per_us current_slew_up 1e-3
-        param_current_slew_down_ma_per_us current_slew_down 1e-3
+        param_main_slew_up_v_per_us main_slew_up 1e-6
+        param_main_slew_down_v_per_us main_slew_down 1e-6
+        param_boost_gain_up_per_us boost_gain_up 1e-6
+        param_boost_gain_down_per_us boost_gain_down 1e-6
+        param_dead_zone_up_mv dead_zone_up 1e3
+        param_dead_zone_down_mv dead_zone_down 1e3
+        param_boost_knee_mv boost_knee 1e3
+        param_ramp_misfit_up_pct ramp_misfit_up 1e2
+        param_ramp_misfit_down_pct ramp_misfit_down 1e2
         param_headroom_p_v headroom_p 1
         param_headroom_n_v headroom_n 1
         param_r_out_ohm r_out 1

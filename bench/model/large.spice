@@ -1,4 +1,4 @@
-model large: lin_amp headroom at 50 mA and slew through crossover
+model large: lin_amp headroom at 50 mA, slew through crossover and a coil-current step
 
 * ONE LINEAR STAGE
 * Bias, mux, amplifier and replica as the top level connects them. The coil is the DC
@@ -50,17 +50,25 @@ Rpa out 0 {rpa}
 Cpa out 0 100p
 .ends crossing
 
-* The PA copy gives the slopes. The heavy copy swings twice the current through
-* crossover in the same step, and the small copy steps 0.2 V through 1.6 V.
+* The PA copy gives the full-drive slopes, and the small copy steps 0.2 V through 1.6 V.
 Vref_s ref_s 0 dc 0.4 pwl(0 0.4 100n 0.4 102n 1.2 700n 1.2 702n 0.4)
 Xpa ref_s out_pa vdd crossing
-Xheavy ref_s out_heavy vdd crossing icoil=64m rpa=25
 Vref_small ref_small 0 dc 0.75 pwl(0 0.75 100n 0.75 102n 0.85 700n 0.85 702n 0.75)
 Xsmall ref_small out_small vdd crossing
 
+* COIL STEP
+* The output holds 1.6 V while the coil current steps from 48 to 16 mA in 1 ns and back,
+* so the stage crosses from sinking 16 mA to sourcing 16 mA at the rate that it can.
+Vref_coil ref_coil 0 0.8
+Xcoil ref_coil coil_stage vdd stage iind=0 rhold=1e9
+Vilin_coil coil_stage out_coil 0
+Icoil_step 0 out_coil pwl(0 48m 300n 48m 301n 16m 900n 16m 901n 48m)
+Rpa_coil out_coil 0 50
+Cpa_coil out_coil 0 100p
+
 .control
 set num_threads=1
-save v(out_top) v(out_bottom) v(vdd) v(out_pa) v(out_heavy) v(out_small) i(v.xpa.vilin) i(v.xheavy.vilin)
+save v(out_top) v(out_bottom) v(vdd) v(out_pa) v(out_small) i(v.xpa.vilin) i(vilin_coil)
 
 * OPERATING POINT
 * Found by a transient because the copies defeat source stepping
@@ -78,12 +86,11 @@ echo "rail_v = $&rail"
 
 let vout_pa = v(out_pa)
 let ilin_pa = i(v.xpa.vilin)
-let vout_heavy = v(out_heavy)
-let ilin_heavy = i(v.xheavy.vilin)
 let vout_small = v(out_small)
+let ilin_coil = i(vilin_coil)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata large.dat vout_pa ilin_pa vout_heavy ilin_heavy vout_small
+wrdata large.dat vout_pa ilin_pa vout_small ilin_coil
 .endc
 .end
