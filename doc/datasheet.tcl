@@ -77,6 +77,44 @@ namespace eval datasheet {
         model.model_fsw_dc_mhz         "Switching rate of the model at 1.6 V DC"             "MHz"
         model.model_fsw_sine_mhz       "Mean switching rate of the model on the 1 MHz sine"  "MHz"
         model.power_check_gap_pct      "Model against the power deck on the stage loss"      "%"
+        model.slew_large_up_v_per_us   "Slope of the 0.8 to 2.4 V step, large deck, extracted core" "V/us"
+        model.slew_large_up_model_v_per_us "Slope of the same step, model"                   "V/us"
+        model.slew_large_down_v_per_us "Slope of the 2.4 to 0.8 V step, large deck, extracted core" "V/us"
+        model.slew_large_down_model_v_per_us "Slope of the same step, model"                 "V/us"
+        model.current_coil_up_ma_per_us "Rate of i_lin on a 32 mA coil-current step, sinking to sourcing, extracted core" "mA/us"
+        model.current_coil_down_ma_per_us "Rate of i_lin on the step back, extracted core"    "mA/us"
+    }
+    # MODEL PARAMETERS
+    # Every param_* figure of the model bench, in the order that the table prints them
+    variable parameter_meanings {
+        param_gain                     "Closed-loop gain"                                    ""
+        param_f0_mhz                   "Pole pair frequency"                                 "MHz"
+        param_q                        "Pole pair quality factor"                            ""
+        param_main_slew_up_v_per_us    "Main path's slew, rising"                            "V/us"
+        param_main_slew_down_v_per_us  "Main path's slew, falling"                           "V/us"
+        param_boost_gain_up_per_us     "Booster's added slope per volt of lag, rising"       "V/us per V"
+        param_boost_gain_down_per_us   "Booster's added slope per volt of lag, falling"      "V/us per V"
+        param_dead_zone_up_mv          "Booster's dead zone in output lag, rising"           "mV"
+        param_dead_zone_down_mv        "Booster's dead zone in output lag, falling"          "mV"
+        param_boost_knee_mv            "Width of the booster's turn-on"                      "mV"
+        param_ramp_misfit_up_pct       "Rms misfit of the ramp fit, rising"                  "%"
+        param_ramp_misfit_down_pct     "Rms misfit of the ramp fit, falling"                 "%"
+        param_headroom_p_v             "Headroom below VDD at 50 mA sourced"                 "V"
+        param_headroom_n_v             "Headroom above VSS at 50 mA sunk"                    "V"
+        param_r_out_ohm                "Closed-loop output resistance"                       "ohm"
+        param_leff_nh                  "Closed-loop output inductance L_eff"                 "nH"
+        param_window_mv                "Comparator window"                                   "mV"
+        param_delay_ns                 "Threshold-to-LX delay"                               "ns"
+        param_sense_gain_ohm           "Sense voltage per ampere of i_lin"                   "ohm"
+        param_ripple_ma                "Inductor ripple at 1.6 V"                            "mA"
+        param_ron_p_ohm                "On-resistance of the pMOS switch"                    "ohm"
+        param_ron_n_ohm                "On-resistance of the nMOS switch"                    "ohm"
+        param_iq_ma                    "Quiescent current"                                   "mA"
+        param_class_ab_ma              "Class-AB bias of the output pair"                    "mA"
+        param_class_ab_check_ma        "Class-AB law at the sourcing point, residual"        "mA"
+        param_switch_energy_nj         "Switching energy per cycle"                          "nJ"
+        param_static_high_ma           "Static current of the power stage, LX at VDD"        "mA"
+        param_static_low_ma            "Static current of the power stage, LX at VSS"        "mA"
     }
 }
 
@@ -1074,8 +1112,9 @@ proc datasheet::figures_table {run corners} {
     return $lines
 }
 
-# Model parameters from the model bench's logs, because values.csv holds only figures that have a row
-proc datasheet::model_parameters {run corners} {
+# Figures of the model bench at each corner whose names match a pattern, from its logs,
+# because values.csv holds only figures that have a row
+proc datasheet::model_figures {run corners pattern} {
     set found [dict create]
     foreach corner $corners {
         foreach folder [glob -nocomplain -types d -directory [file join $run spec model] *] {
@@ -1083,13 +1122,75 @@ proc datasheet::model_parameters {run corners} {
                 continue
             }
             foreach {name value} [log_figures [list [file join $folder run.log] [file join $folder post.log] [file join $folder command.log]]] {
-                if {[string match param_* $name]} {
+                if {[string match $pattern $name]} {
                     dict set found $name $corner $value
                 }
             }
         }
     }
     return $found
+}
+
+proc datasheet::model_parameters {run corners} {
+    return [model_figures $run $corners param_*]
+}
+
+# One row for each parameter in the order of parameter_meanings. A parameter that has no
+# meaning there fails, so that no figure reaches the table unexplained.
+proc datasheet::parameter_rows {parameters corners} {
+    variable parameter_meanings
+    set known [lmap {name meaning unit} $parameter_meanings {set name}]
+    set unknown {}
+    foreach name [dict keys $parameters] {
+        if {$name ni $known} {
+            lappend unknown $name
+        }
+    }
+    if {[llength $unknown] > 0} {
+        error "model parameters with no meaning in the datasheet: [join [lsort $unknown] {, }]"
+    }
+    set lines {}
+    foreach {name meaning unit} $parameter_meanings {
+        if {![dict exists $parameters $name]} {
+            continue
+        }
+        set cells [lmap corner $corners {
+            if {[dict exists $parameters $name $corner]} {number [dict get $parameters $name $corner]} else {string cat "not measured"}
+        }]
+        lappend lines "| $meaning | $unit | [join $cells { | }] |"
+    }
+    return $lines
+}
+
+# Lag of the output on each reference ramp, transistors against model, in mV
+proc datasheet::ramp_rows {run corners} {
+    set lags [model_figures $run $corners ramp_lag_*]
+    set slopes {}
+    foreach name [dict keys $lags] {
+        if {[regexp {^ramp_lag_(?:up|down)_([0-9p]+)_(?:transistors|model)_mv$} $name -> label]} {
+            lappend slopes [string map {p .} $label]
+        }
+    }
+    set lines {}
+    foreach direction {up down} {
+        foreach slope [lsort -unique -real $slopes] {
+            set label [string map {. p} $slope]
+            if {![dict exists $lags ramp_lag_${direction}_${label}_transistors_mv]
+                    && ![dict exists $lags ramp_lag_${direction}_${label}_model_mv]} {
+                continue
+            }
+            set cells [lmap corner $corners {
+                set pair [lmap view {transistors model} {
+                    set name ramp_lag_${direction}_${label}_${view}_mv
+                    expr {[dict exists $lags $name $corner] ? [number [dict get $lags $name $corner]] : "not measured"}
+                }]
+                join $pair " / "
+            }]
+            set way [expr {$direction eq "up" ? "Rising" : "Falling"}]
+            lappend lines "| $way, $slope V/us | [join $cells { | }] |"
+        }
+    }
+    return $lines
 }
 
 proc datasheet::rows_from {config source} {
@@ -1185,14 +1286,14 @@ proc datasheet::document {models_run core_run run_name command} {
         append text "The model parameters are not in this run.\n\n"
     } else {
         append text "The model bench prints these parameters at each corner.\n\n"
-        append text "| Parameter | [join $corners { | }] |\n|---|[string repeat ---| [llength $corners]]\n"
-        foreach name [lsort [dict keys $parameters]] {
-            set cells [lmap corner $corners {
-                if {[dict exists $parameters $name $corner]} {number [dict get $parameters $name $corner]} else {string cat "not measured"}
-            }]
-            append text "| `$name` | [join $cells { | }] |\n"
-        }
-        append text "\n"
+        append text "| Parameter | Unit | [join $corners { | }] |\n|---|---|[string repeat ---| [llength $corners]]\n"
+        append text "[join [parameter_rows $parameters $corners] \n]\n\n"
+    }
+    set ramps [ramp_rows $models_run $corners]
+    if {[llength $ramps] > 0} {
+        append text "The linear stage's slope comes from the output's lag behind twice the reference on ramps through 1.6 V, where the stage crosses from sinking to sourcing. Each cell gives the transistors' lag and the model's, in mV.\n\n"
+        append text "| Ramp at the output | [join $corners { | }] |\n|---|[string repeat ---| [llength $corners]]\n"
+        append text "[join $ramps \n]\n\n"
     }
 
     # PLOTS

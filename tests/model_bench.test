@@ -135,4 +135,42 @@ test run-short-table {a run whose table stops early fails} -body {
     removeDirectory model_bench_run
 } -returnCodes error -match glob -result {*ends at 1.8e-06 s*}
 
+# RAMPS
+set transistor_lags {up {0.034 0.072 0.159 0.249 0.436} down {0.028 0.054 0.108 0.158 0.262}}
+set model_ramps {lags {up {0.033 0.073 0.158 0.247 0.410} down {0.027 0.055 0.107 0.158 0.268}}
+    slopes {large {up 44.7e6 down 66.9e6} small {up 7.2e6 down 13.3e6}}}
+
+test ramps-printed {each ramp's lag prints for transistors and model, the steps' slopes for the model} -body {
+    characterise::print_ramps $transistor_lags $model_ramps
+} -match glob -output {ramp_lag_up_2p5_transistors_mv = 34.00
+ramp_lag_up_2p5_model_mv = 33.00
+*ramp_lag_up_25_transistors_mv = 436.00
+ramp_lag_up_25_model_mv = 410.00
+ramp_lag_down_2p5_transistors_mv = 28.00
+*ramp_lag_down_25_model_mv = 268.00
+slew_large_up_model_v_per_us = 44.700
+slew_large_down_model_v_per_us = 66.900
+slew_small_up_model_v_per_us = 7.200
+slew_small_down_model_v_per_us = 13.300
+}
+
+test ramps-swapped {swapped directions print swapped} -body {
+    set swapped [dict create up [dict get $transistor_lags down] down [dict get $transistor_lags up]]
+    set printed [characterise::print_ramps $swapped $model_ramps]
+} -match glob -output {ramp_lag_up_2p5_transistors_mv = 28.00
+*ramp_lag_down_25_transistors_mv = 436.00
+*}
+
+test ramps-missing-direction {a model run without its falling lags fails} -body {
+    set broken $model_ramps
+    dict unset broken lags down
+    characterise::print_ramps $transistor_lags $broken
+} -returnCodes error -result {key "down" not known in dictionary}
+
+test ramps-short {a model run with a lag missing fails} -body {
+    set broken $model_ramps
+    dict set broken lags up {0.033 0.073 0.158 0.247}
+    characterise::print_ramps $transistor_lags $broken
+} -returnCodes error -result {4 up lags of the model for 5 ramps}
+
 cleanupTests

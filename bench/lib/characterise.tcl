@@ -252,9 +252,9 @@ proc characterise::crossover_step {times vout ilin t_step t_end direction} {
 }
 
 # The PA copy gives the full-drive slopes, which bound the main path's, and the small
-# copy those of a 0.2 V step, a check. The coil copy's i_lin rate is a record: the stage has no
-# current limit of its own if it follows a 1 ns coil step far faster than any slope
-# asks of it.
+# copy those of a 0.2 V step as a check. The coil copy's i_lin rate is a record. The
+# stage has no current limit of its own if it follows a 1 ns coil step far faster than
+# any slope asks of it.
 proc characterise::large_parameters {figures table} {
     variable step_times
     variable coil_times
@@ -965,6 +965,15 @@ proc characterise::model_ramps {folder parameters osdi} {
 # Transistors' and model's lag on each ramp, and the model's slopes on the steps
 proc characterise::print_ramps {transistors model} {
     set plan [ramp_plan]
+    set count [llength [dict get $plan ramps]]
+    foreach direction {up down} {
+        foreach {view lags} [list transistors [dict get $transistors $direction] \
+                model [dict get $model lags $direction]] {
+            if {[llength $lags] != $count} {
+                return -code error "[llength $lags] $direction lags of the $view for $count ramps"
+            }
+        }
+    }
     foreach direction {up down} {
         foreach ramp [dict get $plan ramps] transistor [dict get $transistors $direction] \
                 modelled [dict get $model lags $direction] {
