@@ -81,6 +81,10 @@ namespace eval datasheet {
         model.slew_large_up_model_v_per_us "Slope of the same step, model"                   "V/us"
         model.slew_large_down_v_per_us "Slope of the 2.4 to 0.8 V step, large deck, extracted core" "V/us"
         model.slew_large_down_model_v_per_us "Slope of the same step, model"                 "V/us"
+        model.slew_small_up_v_per_us   "Slope of the 1.5 to 1.7 V step, large deck, extracted core" "V/us"
+        model.slew_small_up_model_v_per_us "Slope of the same step, model"                   "V/us"
+        model.slew_small_down_v_per_us "Slope of the 1.7 to 1.5 V step, large deck, extracted core" "V/us"
+        model.slew_small_down_model_v_per_us "Slope of the same step, model"                 "V/us"
         model.current_coil_up_ma_per_us "Rate of i_lin on a 32 mA coil-current step, sinking to sourcing, extracted core" "mA/us"
         model.current_coil_down_ma_per_us "Rate of i_lin on the step back, extracted core"    "mA/us"
     }
