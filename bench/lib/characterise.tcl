@@ -731,11 +731,11 @@ proc characterise::blocks {folder} {
     set decks [file join $root bench model]
     set supply $::env(SIGNOFF_VDD)
     set parameters [dict create]
+    set plan [ramp_plan]
 
     # The decks run two at a time, longest first, beside whatever transistor run the
     # bench has started, so a bench never holds more than three ngspice runs while the
     # sign-off runs eight benches at once. Every deck is waited for before any fails.
-    set plan [ramp_plan]
     set decks_run [list \
         comparator [file join $decks comparator.spice] {window_mv delay_rise_ns delay_fall_ns} \
         large [file join $decks large.spice] {top_v bottom_v rail_v} \
