@@ -145,11 +145,11 @@ test worst-loop-point {least phase margin over every corner} -body {
 
 test model-parameters {param_* figures of the model bench at each corner, from its logs} -body {
     datasheet::model_parameters [file join $cases datasheet_run] {tt slow slow_cold fast}
-} -result {param_window_mv {tt 12.5 slow_cold 10.4} param_delay_ns {tt 35.3} param_main_slew_up_v_per_us {tt 4.2}}
+} -result {param_window_mv {tt 12.5 slow_cold 10.4} param_delay_ns {tt 35.3}}
 
 test parameter-rows {each parameter with its meaning and unit, in the table's own order} -body {
-    datasheet::parameter_rows [datasheet::model_parameters [file join $cases datasheet_run] {tt slow_cold}] \
-        {tt slow_cold}
+    datasheet::parameter_rows [datasheet::model_parameters [file join $cases datasheet_model_run] \
+        {tt slow_cold}] {tt slow_cold}
 } -result {{| Main path's slew, rising | V/us | 4.2 | not measured |} {| Comparator window | mV | 12.5 | 10.4 |} {| Threshold-to-LX delay | ns | 35.3 | not measured |}}
 
 test parameter-rows-unknown {a parameter that the table cannot explain fails} -body {
@@ -157,7 +157,7 @@ test parameter-rows-unknown {a parameter that the table cannot explain fails} -b
 } -returnCodes error -result {model parameters with no meaning in the datasheet: param_current_slew_up_ma_per_us, param_slew_up_v_per_us}
 
 test ramp-rows {transistors' and model's lag on each ramp, rising first, slowest first} -body {
-    datasheet::ramp_rows [file join $cases datasheet_run] {tt slow_cold}
+    datasheet::ramp_rows [file join $cases datasheet_model_run] {tt slow_cold}
 } -result {{| Rising, 2.5 V/us | 33.85 / 33.09 | 45.1 / not measured |} {| Falling, 10 V/us | 107.6 / 106.6 | not measured / not measured |}}
 
 test ramp-rows-absent {no model bench, no ramp rows} -body {
