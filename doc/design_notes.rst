@@ -416,6 +416,45 @@ Transistors on the 5 MHz envelope
    On average VOUT sits 3.8 to 6.7 mV below twice the delayed reference on the transistors and 0.8 to 2.6 mV below it on the model.
    VOUT stays between 0.85 and 2.42 V over the span at every corner, with no clipping at either rail.
 
+Slope from reference ramps
+   The model's slope was the 20 to 80% slope of a 1.6 V step, where the slew booster is at full drive, and on the 5 MHz envelope it never bound.
+   It now has the stage's two paths: the main path holds the pole pair's demanded slope softly to its own slew in each direction, and the booster adds boost_gain times the lag beyond its dead zone (softplus, 10 mV knee).
+   A ramps deck drives five stage copies with the PA load and the coil at 32 mA on output ramps of 2.5, 5, 10, 15 and 25 V/us through 1.6 V each way, and the lag is twice the reference less the output where the output passes 1.6 V.
+   The fit uses the steady-ramp relation after taking off the drop across L_eff into the PA (about 1 ns times the slope) and the model's own excess over steady state on the same ramps (up to 20 mV on the 25 V/us rise).
+   The model's lags then lie within 1 to 5 mV of the transistors' up to 15 V/us and within 21 mV at 25 V/us (model bench at every corner, extracted core and model, with the booster as it was before its push was halved).
+   The fall stays close to the pole pair's linear response up to 25 V/us, so the ramps do not resolve the falling main slew, and the fit places it at its bound, the full step's slope, at tt, slow_cold and fast.
+
+Booster left unsaturated in the model
+   With a full drive of the full step's slope less the main path, the model read the rising full step at 34.3 V/us against 49.6 V/us on the transistors at tt (large deck and model on the same step).
+   Without the cap it reads 41.4 V/us, with the ramp lags unchanged within 13 mV, because on a step the booster's pair sees more error than the output's lag shows.
+
+Current limit removed
+   current_slew_up and current_slew_down were the voltage slope over the heavy copy's 25 ohm, so they and the drop state are gone, and L_eff carries dI/dt again.
+   The large deck's coil copy steps the coil current from 48 to 16 mA in 1 ns at 1.6 V and back, and i_lin changes at 4.77 and 5.40 A/us at tt, 3.97 and 4.38 at slow, 4.61 and 4.87 at slow_cold and 5.76 and 6.95 at fast (large deck, extracted core), far above the 0.6 to 1.6 A/us that the PA load asks on a full step.
+   The stage therefore shows no current limit of its own, and the coil copy's rates are printed as a record.
+
+Transistors on the 5 MHz envelope with the ramp-fitted model
+   The transistors read 0.638, 0.728, 1.166 and 0.559% at tt, slow, slow_cold and fast, the model 0.721, 0.967, 1.449 and 0.593% over the same span, and the gap is -0.08, -0.24, -0.28 and -0.03 points, against +0.48, +0.49, +0.95 and +0.38 before (model bench, extracted core and model, booster as before its push was halved).
+   The model's 10 MHz error rose from 0.414 to 1.942% at tt and from 1.046 to 3.354% at slow_cold (model bench, model).
+   Its efficiency on the sine is 64.79% at tt and the agreement gap 0.339 points (agreement bench, tt, model and extracted core).
+
+Model slower than the transistors on a small step
+   On the 1.5 to 1.7 V step the transistors rise at 8.27, 7.03, 6.01 and 9.77 V/us and the model at 7.31, 5.76, 4.93 and 10.21 V/us at tt, slow, slow_cold and fast (large deck, extracted core, and model).
+   The transistors hold about 5 V/us for some 50 ns at 60 to 80 mV of lag at slow_cold, where a steady ramp needs about 100 mV for 5 V/us, so a slope set by the lag alone is pessimistic in a short transient.
+   At slow the model's envelope error stayed at 0.92 to 1.03% over five choices of slope parameters that fit the ramps, against 0.23% for the pole pair alone (model on the 5 MHz envelope, card of the model bench run).
+   On a ramp the transistors' lag peaks at the 1.6 V crossing, by about 10 to 20 mV at 10 V/us at slow, and averaging it over 1.4 to 1.8 V moved the model's envelope error at slow by only 0.02 points.
+
+Switching rate beside the transistors' edges
+   The model's rate on the 1 MHz sine was 1.002 MHz at tt and 0.767 MHz at slow, where the transistors switch once per envelope period, and no row compared the two.
+   The agreement bench now counts the transistors' rising LX edges through half the supply from 5 to 9 us of the sine and divides them by the 4 us window, which is how the model's mean rate counts the cycles whose switching energy it draws.
+   The transistors give four edges, 1.000 MHz, at tt, slow, slow_cold and fast (agreement bench, extracted core), against 1.0016, 0.7660, 0.9487 and 1.2832 MHz from the model's rate deck (agreement bench, model, before the ramp-fitted slope and the halved push).
+   A rate error df costs df e_switch of supply power, so the row switching_rate_agreement holds the difference to 0.3 MHz, a tenth of the 3-point efficiency agreement taken as 0.3% of the 92 mW drawn at fast, where e_switch is largest (0.785 nJ).
+   The model's mean on the sine is 0.60, 0.54, 0.51 and 0.65 of its DC rate at tt, slow, slow_cold and fast, while the transistors lock to the envelope, so the agreement at tt is a coincidence and the margin at fast is thin.
+
+Loop at fast slips on the 1 MHz sine
+   A copy of the tracking deck run to 16 us at fast (scratch run, extracted core) shows edge spacings of 0.96 to 0.99 us, with an extra 0.40 us cycle after 8.79 us, about 1.09 MHz from 2 to 16 us.
+   The 5 to 9 us window holds four edges, but 9 to 13 us holds five, so a slip inside the window would read 1.25 MHz.
+
 CI time
 -------
 

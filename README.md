@@ -216,8 +216,9 @@ The planted fault makes the testbench report 85 failures.
 `model/leotrack.va` is an averaged model of the whole modulator in Verilog-A, with no events, compiled by OpenVAF.
 Its pins are VDD, VSS, the reference, VOUT and LX, and the 10 uH coil and the PA stay in the testbench as on the transistor benches.
 
-- The linear stage is a pole pair (f0, q) on twice the reference, with its slope held softly to the measured sustained slope in each direction and its output held within the measured headroom of each rail, behind the closed-loop output impedance r_out + s L_eff.
-  The rate of change of the current through that impedance is held softly to the output stage's measured current rate through crossover.
+- The linear stage is a pole pair (f0, q) on twice the reference, with its output held within the measured headroom of each rail, behind the closed-loop output impedance r_out + s L_eff.
+  Its slope has the stage's two paths: the main path holds the slope that the pole pair asks for softly to its own slew in each direction, and the slew booster adds boost_gain times the lag beyond its dead zone (a softplus with a 10 mV knee), also in each direction.
+  The output stage's current has no limit of its own, so the model carries none.
 - The buck drives LX with an averaged duty.
   The sensed linear-stage current passes a first-order lag of the loop delay, and the duty moves smoothly from 0 to 1 as that current crosses the window, with VOUT / VDD at its centre.
   The coil therefore slews at its full slope outside the window, as the hysteretic loop does.
@@ -235,8 +236,7 @@ The decks are in `bench/model/`, and `bench/lib/characterise.tcl` turns their fi
 | i_class_ab | linear | Class-AB bias that explains the supply-current drop from i_lin = 0 to -25 mA; the +25 mA point is printed as a check |
 | gain, f0, q | linear | DC gain at 10 kHz, and the pole pair that fits the closed-loop response at 5 MHz once the output impedance into the PA is taken out |
 | r_out, l_eff | linear | Output impedance at 10 kHz, and its reactance at 3.2 MHz over omega |
-| slew_up, slew_down | large | 20 to 80% slope of a 0.8 to 2.4 V output step and of the step back, with the PA load and the coil current held at 32 mA, so that the stage crosses from sinking to sourcing |
-| current_slew_up, current_slew_down | large | Rate of change of the stage's own current over 20 to 80% of its swing through crossover, on a copy of the same step with 25 ohm and 64 mA, whose current swing is twice the PA copy's |
+| main_slew_up, main_slew_down, boost_gain_up, boost_gain_down, dead_zone_up, dead_zone_down | ramps | The output's lag behind twice the reference where it passes 1.6 V, on output ramps of 2.5, 5, 10, 15 and 25 V/us each way with the PA load and the coil held at 32 mA, so that the stage crosses from sinking to sourcing. A grid and pattern search fits the model's steady-ramp relation, slope = main tanh(2 pi f0 q lag / main) + booster(lag), to the lags, after the drop across L_eff and the model's own departure from a steady ramp are taken off. The main slew is held at or below the full step's slope |
 | headroom_p, headroom_n | large | The output at each rail with 50 mA sourced or sunk |
 | ron_p, ron_n, e_switch | power | Switch drops at 50 mA, and the stage's loss at 2 MHz less its static power at the deck's duty and the conduction, for each cycle |
 | i_static_high, i_static_low | static | The stage's supply current with SW high and with SW low, LX left to the switch that is on, less its current with BUCK_EN low at 1.6 V |
@@ -249,11 +249,14 @@ Its magnitude is scaled to 0.4 + 0.8 |x| / max|x| volts, held at its mean for 2 
 Beside the characterisation the bench runs the whole modulator on transistors (extracted core) on the same 5 MHz envelope, for the hold and two periods, and prints the transistors' error over both periods, the model's over the same span, and their gap.
 Every envelope error is time-weighted, because the solver crowds the transistor samples at the LX edges.
 The `agreement` bench characterises again, runs the model and the transistors on the tracking bench's conditions, and prints both efficiencies and their gap.
+It also counts the transistors' rising LX edges from 5 to 9 us of the sine and divides them by the 4 us window, which is how the model's mean rate over the same window counts the cycles whose switching energy it draws.
+The project row `switching_rate_agreement` holds the difference to 0.3 MHz, because a rate error df costs df e_switch of supply power, and 0.3 MHz at the largest e_switch (0.785 nJ, fast) is about a tenth of the 3-point efficiency agreement.
 No parameter is adjusted to the envelope or efficiency figures.
 
-The model's soft slope limit is linear up to the sustained slope of a full step, which the slew booster sets.
-The transistors are slower than that for moderate errors, where the booster has not yet turned on, and a 0.2 V step at slow_cold rises at 6.0 V/us (large deck, printed as `slew_small_up_v_per_us`) against about 10 V/us for the model in a scratch run on the same step.
-On the 5 MHz envelope at slow_cold the transistors fall up to 87 mV below twice the delayed reference on the steepest rises, and the model 8 mV (CI run of 154130f), which is most of the 0.95-point gap there.
+The model bench prints the lag of the transistors and of the characterised model on each ramp side by side (`ramp_lag_up_10_transistors_mv` and `ramp_lag_up_10_model_mv` for the 10 V/us rise, and so on), and the model's slope on the large and small steps beside the transistors'.
+The falling ramps stay close to the pole pair's linear response up to 25 V/us, so they do not resolve the falling main slew, and the fit then puts it at its bound, the full step's slope.
+On a short transient such as a 0.2 V step the transistors are faster than a slope set by the lag alone, so the model reads the 5 MHz envelope a little worse than the transistors do.
+A coil copy in the large deck steps the coil current from 48 to 16 mA in 1 ns and back, and the stage's current follows at 4 to 7 A/us, far above the 0.6 to 1.6 A/us that the PA load asks on a full step, so the stage shows no current limit of its own.
 
 ## Sign-off
 
