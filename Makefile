@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CROSSED_CORNERS := fast_hot_low,slow_fast_passives,fast_slow_passives
 CROSSED_BENCHES := offset loop hysteresis power startup
 
-.PHONY: sim test unit signoff startup layout layout-png osdi plots crossed datasheet counter flow $(BENCHES)
+.PHONY: sim test unit signoff startup layout layout-png osdi plots crossed datasheet counter flow booster-gm injection $(BENCHES)
 
 sim: tracking
 
@@ -81,5 +81,33 @@ build/crossed/startup.log: FORCE
 build/crossed/%.log: FORCE
 	@mkdir -p build/crossed
 	$(SIGNOFF) sim corners/crossed.toml $* --corner $(CROSSED_CORNERS) --samples 0 -j 3 > $@ 2>&1 || true
+
+# BOOSTER AT SMALL SIGNAL
+# Never run by CI. booster-gm sweeps the linear stage's input error at each corner and
+# prints the push's and the pull's steepest transconductance beside gm1. injection reruns
+# the loop bench at each corner with an ideal transconductance of that size from the input
+# error, the push into GP or the pull split between the two cascode sources, one path per
+# run. Use make -j 2 to run two at a time.
+BOOSTER_CORNERS := tt slow slow_cold fast
+GM_LOGS := $(addprefix build/booster/gm_,$(addsuffix .log,$(BOOSTER_CORNERS)))
+INJECTION_LOGS := $(foreach path,push pull,$(addprefix build/booster/loop_,$(addsuffix .$(path).log,$(BOOSTER_CORNERS))))
+
+booster-gm: $(GM_LOGS)
+	@grep -h "^booster_gm " $(GM_LOGS)
+
+injection: $(INJECTION_LOGS)
+	@for log in $(INJECTION_LOGS); do echo "$$log"; grep -h "^loop " $$log; done
+
+build/booster/gm_%.log: FORCE
+	@mkdir -p build/booster
+	$(SIGNOFF) sim corners/booster_gm.toml booster_gm --corner $* --out build/booster/gm_$* > $@ 2>&1 || true
+
+# A sweep that found no transconductance prints -1, and no loop run follows it.
+build/booster/loop_%.push.log build/booster/loop_%.pull.log: build/booster/gm_%.log
+	@path=$(word 2,$(subst ., ,$(notdir $@))); \
+	gm=$$(sed -n "s/.*gm_$${path}_ms=\([0-9.e+-]*\).*/\1/p" $<); \
+	case "$$gm" in ""|-*) echo "no $$path transconductance in $<" > $@; exit 1;; esac; \
+	echo "$(SIGNOFF) sim $(CONFIG) loop --corner $* --at gm_$$path=$${gm}m"; \
+	$(SIGNOFF) sim $(CONFIG) loop --corner $* --at gm_$$path=$${gm}m --out build/booster/loop_$*.$$path > $@ 2>&1 || true
 
 FORCE:

@@ -1,9 +1,14 @@
-leotrack booster: small output step on a 12.7 V/us ramp, with the slew booster conducting
+leotrack booster: small output steps on 12.7 and 25 V/us ramps, with the slew booster off and on
+
+* COIL CURRENT
+* 32 mA makes the stage cross from sinking to sourcing at 1.6 V, and 0 leaves it sourcing
+* the whole PA load.
+.param icoil=32m
 
 * TWO LINEAR STAGES
-* Both follow the same ramps, and the second one's reference also steps by 10 mV halfway
-* up the rising ramp and back halfway down the falling one. Their output difference is
-* the small-signal step response with the booster in the state that the ramp gives it.
+* Both follow the same ramps, and the second one's reference also steps by 10 mV part way
+* along each ramp. Their output difference is the small-signal step response with the
+* booster in the state that the ramp gives it.
 * Each stage has its bias, mux, replicas and the power stage held off by BUCK_EN, which
 * hangs LX on the output through its damping switch, with the top level's wire loads.
 * SP and SN carry only their wire loads, which this deck does not read.
@@ -26,8 +31,7 @@ Xcw_sn sn 0 cparasitic c=100f
 Xcw_vref vref 0 cparasitic c=100f
 Xcw_ib_amp ib_amp 0 cparasitic c=100f
 Xcw_ib_comp ib_comp 0 cparasitic c=100f
-* The coil's 32 mA is held, so the stage crosses from sinking to sourcing at 1.6 V.
-Iind 0 vout 32m
+Iind 0 vout {icoil}
 Rpa vout 0 50
 Cpa vout 0 100p
 .ends stage
@@ -36,26 +40,29 @@ Cpa vout 0 100p
 Vdd vdd 0 pwl(0 0 1u {vdd})
 
 * REFERENCES
-* 0.4 to 1.2 V in 126 ns is 12.7 V/us at the output, the steepest slope of the 5 MHz
-* envelope. The step lands at 1.6 V out on both ramps.
-Vramp ramp 0 pwl(0 0.4 2.5u 0.4 2.626u 1.2 3.3u 1.2 3.426u 0.4)
-Vstep step ramp pwl(0 0 2.563u 0 2.564u 10m 3.363u 10m 3.364u 0)
+* Rise and fall over 0.4 to 1.2 V in 126 ns are 12.7 V/us at the output, the steepest slope
+* of the 5 MHz envelope, and the steps land at 1.6 V out. The push conducts little on that
+* fall, so a second fall in 64 ns (25 V/us out) follows a slow rise, with its step 24 ns in,
+* once the push has turned on.
+Vramp ramp 0 pwl(0 0.4 2.5u 0.4 2.626u 1.2 3.3u 1.2 3.426u 0.4 4u 0.4 4.2u 1.2 4.8u 1.2 4.864u 0.4)
+Vstep step ramp pwl(0 0 2.563u 0 2.564u 10m 3.363u 10m 3.364u 0 4.5u 0 4.501u 10m 4.824u 10m 4.825u 0)
 Xbase vdd ramp vout_base stage
 Xstep vdd step vout_step stage
 
 .save v(vout_base) v(vout_step)
 .save @n.xbase.xamp.xmbupf.nsg13_hv_nmos[ids] @n.xbase.xamp.xmbupm.nsg13_hv_nmos[ids] @n.xbase.xamp.xmbdno.nsg13_hv_pmos[ids]
-.tran 0.1n 3.6u 0 0.5n
+.tran 0.1n 4.95u 0 0.5n
 
 .control
 set num_threads=1
 run
 let difference = v(vout_step) - v(vout_base)
+let vout = v(vout_base)
 let boost_up = @n.xbase.xamp.xmbupf.nsg13_hv_nmos[ids] + @n.xbase.xamp.xmbupm.nsg13_hv_nmos[ids]
 let boost_down = @n.xbase.xamp.xmbdno.nsg13_hv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata booster.dat difference boost_up boost_down
+wrdata booster.dat difference vout boost_up boost_down
 .endc
 .end

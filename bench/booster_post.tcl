@@ -1,44 +1,106 @@
-source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [file normalize [info script]]] lib measure.tcl]
 
-# The ramps end 63 ns after each step. Each response is judged up to 48 ns after
-# its step and its level taken over the 15 ns that follow, still on the ramp.
-proc main {arguments} {
-    set options [measure::parse_options $arguments {-rise 2.563e-6 -fall 3.363e-6 -settle 48e-9
-        -span 15e-9 -conducting 10e-6 -data {}}]
+# CASES
+# Step time, sign of the output step, settling time, level span, span before the step,
+# and the booster side that must conduct from the step to the end of the level span
+# (none on the 12.7 V/us fall, where the push is nearly off). The 12.7 V/us ramps end
+# 63 ns after their steps and the 25 V/us fall 40 ns after its step. Just before the
+# fast step the push is still settling from its turn-on, so that case's initial level
+# is taken over 4 ns only.
+namespace eval booster_post {
+    variable cases {
+        rise      {step 2.563e-6 sign 1  settle 48e-9 span 15e-9 before 20e-9 side pull}
+        fall      {step 3.363e-6 sign -1 settle 48e-9 span 15e-9 before 20e-9 side none}
+        fast_fall {step 4.824e-6 sign -1 settle 28e-9 span 10e-9 before 4e-9  side push}
+    }
+    variable conducting 10e-6
+    variable step_range {15e-3 25e-3}
+    variable fail_pct 100.0
+}
+
+proc booster_post::least {times values t1 t2} {
+    set negated [lmap value $values {expr {-$value}}]
+    return [expr {-[measure::peak $times $negated $t1 $t2]}]
+}
+
+# One case's figures. A case that claims a conducting booster reads the failing
+# overshoot when its side carries less than the threshold anywhere in the window.
+proc booster_post::judge_case {times difference pull push setting} {
+    variable conducting
+    variable step_range
+    variable fail_pct
+    dict with setting {}
+    set settled [expr {$step + $settle}]
+    set end [expr {$settled + $span}]
+    set result [measure::small_step_overshoot $times $difference $step $settled $end -before $before]
+
+    set height [dict get $result step]
+    lassign $step_range low high
+    if {$sign * $height < $low || $sign * $height > $high} {
+        error [format "step at %.4g s is %.4g V, expected %s%.4g to %.4g V" \
+            $step $height [expr {$sign > 0 ? "" : "-"}] $low $high]
+    }
+
+    set figures [dict create step_mv [expr {$height * 1e3}] \
+        pull_ua [expr {[measure::value_at $times $pull $step] * 1e6}] \
+        push_ua [expr {[measure::value_at $times $push $step] * 1e6}]]
+    set overshoot [dict get $result overshoot_pct]
+    if {$side ne "none"} {
+        set least [least $times [set $side] $step $end]
+        dict set figures least_ua [expr {$least * 1e6}]
+        if {$least < $conducting} {
+            set overshoot $fail_pct
+        }
+    }
+    dict set figures overshoot_pct $overshoot
+    return $figures
+}
+
+proc booster_post::evaluate {data} {
+    variable cases
+    foreach name {time difference boost_up boost_down} {
+        set $name [dict get $data $name]
+    }
+    set figures {}
+    foreach {name setting} $cases {
+        dict set figures $name [judge_case $time $difference $boost_up $boost_down $setting]
+    }
+    return $figures
+}
+
+proc booster_post::report {figures} {
+    variable cases
+    set worst 0.0
+    foreach {name setting} $cases {
+        set case [dict get $figures $name]
+        set worst [expr {max($worst, [dict get $case overshoot_pct])}]
+        puts [format "overshoot_%s_pct = %.3f" $name [dict get $case overshoot_pct]]
+        puts [format "step_%s_mv = %.3f" $name [dict get $case step_mv]]
+        puts [format "pull_%s_ua = %.2f" $name [dict get $case pull_ua]]
+        puts [format "push_%s_ua = %.2f" $name [dict get $case push_ua]]
+        if {[dict exists $case least_ua]} {
+            puts [format "%s_%s_least_ua = %.2f" [dict get $setting side] $name [dict get $case least_ua]]
+        }
+    }
+    puts [format "overshoot_pct = %.3f" $worst]
+
+    # Names read by the datasheet
+    puts [format "boost_up_ua = %.2f" [dict get $figures rise pull_ua]]
+    puts [format "boost_down_ua = %.2f" [dict get $figures fall push_ua]]
+}
+
+proc booster_post::main {arguments} {
+    set options [measure::parse_options $arguments {-data {}}]
     set path [dict get $options -data]
     if {$path eq ""} {
         set path [file join $::env(SIGNOFF_DIR) booster.dat]
     }
-    set data [measure::read_data $path {difference boost_up boost_down}]
-    dict with data {}
-    set settle [dict get $options -settle]
-    set span [dict get $options -span]
-
-    set results {}
-    foreach name {rise fall} {
-        set step [dict get $options -$name]
-        lappend results $name [measure::small_step_overshoot $time $difference $step \
-            [expr {$step + $settle}] [expr {$step + $settle + $span}]]
-    }
-    set up [measure::value_at $time $boost_up [dict get $options -rise]]
-    set down [measure::value_at $time $boost_down [dict get $options -fall]]
-
-    # The check is about the booster's state, so a rising ramp that leaves it off
-    # cannot pass.
-    set rise_pct [dict get $results rise overshoot_pct]
-    if {$up < [dict get $options -conducting]} {
-        set rise_pct 100.0
-    }
-    puts [format "overshoot_rise_pct = %.3f" $rise_pct]
-    puts [format "overshoot_fall_pct = %.3f" [dict get $results fall overshoot_pct]]
-    puts [format "overshoot_pct = %.3f" [expr {max($rise_pct, [dict get $results fall overshoot_pct])}]]
-    puts [format "boost_up_ua = %.2f" [expr {$up * 1e6}]]
-    puts [format "boost_down_ua = %.2f" [expr {$down * 1e6}]]
-    puts [format "step_rise_mv = %.3f" [expr {[dict get $results rise step] * 1e3}]]
-    puts [format "step_fall_mv = %.3f" [expr {[dict get $results fall step] * 1e3}]]
+    report [evaluate [measure::read_data $path {difference boost_up boost_down}]]
 }
 
-if {[catch {main $argv} message]} {
-    puts stderr "booster_post: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {booster_post::main $argv} message]} {
+        puts stderr "booster_post: $message"
+        exit 1
+    }
 }

@@ -55,6 +55,15 @@ Vinj xamp.fb_gate xamp.fb dc 0 ac 0
 Iinj 0 xamp.fb dc 0 ac 0
 Iz 0 vout dc 0 ac 0
 
+* BOOSTER AT SMALL SIGNAL
+* The slew booster is off at every DC point. `make injection` sets these to its drawn
+* transconductance to read the margins with it on: the push into GP, and the pull split
+* equally between the two cascode sources, each driven by the error from VREF to FB_GATE.
+.param gm_push=0 gm_pull=0
+Gpush 0 gp xamp.fb_gate vref {gm_push}
+Gpull_fold xamp.fold_r 0 vref xamp.fb_gate {gm_pull/2}
+Gpull_mirror xamp.mirror_r 0 vref xamp.fb_gate {gm_pull/2}
+
 * CONVERGENCE
 * A 1e12 ohm shunt on every node keeps the fast corner's operating points from diverging.
 * It moves no figure.
