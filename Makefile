@@ -103,11 +103,17 @@ build/booster/gm_%.log: FORCE
 	$(SIGNOFF) sim corners/booster_gm.toml booster_gm --corner $* --out build/booster/gm_$* > $@ 2>&1 || true
 
 # A sweep that found no transconductance prints -1, and no loop run follows it.
-build/booster/loop_%.push.log build/booster/loop_%.pull.log: build/booster/gm_%.log
-	@path=$(word 2,$(subst ., ,$(notdir $@))); \
-	gm=$$(sed -n "s/.*gm_$${path}_ms=\([0-9.e+-]*\).*/\1/p" $<); \
-	case "$$gm" in ""|-*) echo "no $$path transconductance in $<" > $@; exit 1;; esac; \
-	echo "$(SIGNOFF) sim $(CONFIG) loop --corner $* --at gm_$$path=$${gm}m"; \
-	$(SIGNOFF) sim $(CONFIG) loop --corner $* --at gm_$$path=$${gm}m --out build/booster/loop_$*.$$path > $@ 2>&1 || true
+define injection_run
+	@gm=$$(sed -n "s/.*gm_$(1)_ms=\([0-9.e+-]*\).*/\1/p" $<); \
+	case "$$gm" in ""|-*) echo "no $(1) transconductance in $<" > $@; exit 1;; esac; \
+	echo "$(SIGNOFF) sim $(CONFIG) loop --corner $* --at gm_$(1)=$${gm}m"; \
+	$(SIGNOFF) sim $(CONFIG) loop --corner $* --at gm_$(1)=$${gm}m --out build/booster/loop_$*.$(1) > $@ 2>&1 || true
+endef
+
+build/booster/loop_%.push.log: build/booster/gm_%.log
+	$(call injection_run,push)
+
+build/booster/loop_%.pull.log: build/booster/gm_%.log
+	$(call injection_run,pull)
 
 FORCE:

@@ -26,7 +26,7 @@ Rhold hold vout 0.1
 * The copies carry the sizes of XMBUPF, XMBUPM and XMBDNO.
 Xpull_fold hold_fold xamp.boost_up 0 0 sg13_hv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 Xpull_mirror hold_mirror xamp.boost_up 0 0 sg13_hv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-Xpush hold_gp xamp.boost_p vdd vdd sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xpush hold_gp xamp.boost_p vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Vfold hold_fold 0 0.4
 Vmirror hold_mirror 0 3
 Vgp hold_gp 0 2

@@ -48,15 +48,17 @@ XMN VOUT GN VSS VSS sg13_hv_nmos w=1000u l=0.45u ng=500 as=190.6p ad=190p ps=119
 * mirrored out. A rising output pulls it equally from both cascode sources, where the
 * first stage's own current enters, because a pull on a gate node alone cut the phase
 * margin at 50 mA sourced to 3 degrees. A falling output pushes it into GP.
-* The pull's transconductance, about 3.8 mS at slow_cold, stays below gm1 (5.7 mS at slow).
+* Beyond the dead zone the pull's transconductance is 0.92, 0.89, 0.99 and 1.12 times gm1 at
+* slow_cold, slow, tt and fast (4.7 to 6.6 mS against 5.1 to 5.9 mS), and the push's is 0.16,
+* 0.11, 0.15 and 0.23 times gm1 (0.6 to 1.3 mS), as `make booster-gm` reads them.
 XMBTAILA BOOST_SA IB_AMP VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; 40 uA a side
 XMBTAILB BOOST_SB IB_AMP VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; matched to XMBTAILA
 XRBOOST BOOST_SA BOOST_SB VSS rppd w=1u l=5u b=0   ; with the pair, full current at about 300 mV of error
 XMBINA BOOST_DOWN VREF BOOST_SA VDD sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u   ; 80 um2 keeps its offset well inside the 30 mV dead zone
 XMBINB BOOST_UP FB_GATE BOOST_SB VDD sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u   ; matched to XMBINA
-XMBREF BOOST_REF IB_AMP VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; threshold from the same reference as the tails
-XMBREFD BOOST_REF BOOST_REF VSS VSS sg13_hv_nmos w=20u l=2u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u   ; 8 fingers
-XMBTHA BOOST_DOWN BOOST_REF VSS VSS sg13_hv_nmos w=22.5u l=2u ng=9 as=4.65p ad=4.65p ps=28.72u pd=28.72u   ; 9 fingers, 45 uA
+XMBREF BOOST_REF IB_AMP VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; threshold from the same reference as the tails, 20 uA to save supply current
+XMBREFD BOOST_REF BOOST_REF VSS VSS sg13_hv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u   ; 4 fingers of the sinks' 2.5 um
+XMBTHA BOOST_DOWN BOOST_REF VSS VSS sg13_hv_nmos w=22.5u l=2u ng=9 as=4.65p ad=4.65p ps=28.72u pd=28.72u   ; 9 fingers, 45 uA, 12.5% above the 40 uA half tail
 XMBTHB BOOST_UP BOOST_REF VSS VSS sg13_hv_nmos w=22.5u l=2u ng=9 as=4.65p ad=4.65p ps=28.72u pd=28.72u   ; matched to XMBTHA
 XMBUPD BOOST_UP BOOST_UP VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; short, so its gate node stays fast at a few uA
 XMBUPF FOLD_R BOOST_UP VSS VSS sg13_hv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u   ; 20 times, up to 0.7 mA
@@ -64,7 +66,7 @@ XMBUPM MIRROR_R BOOST_UP VSS VSS sg13_hv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p
 XMBDND BOOST_DOWN BOOST_DOWN VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as XMBUPD
 XMBDNM BOOST_P BOOST_DOWN VSS VSS sg13_hv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; 4 times
 XMBDNP BOOST_P BOOST_P VDD VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; folds the push up to VDD
-XMBDNO GP BOOST_P VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   ; twice again, up to 0.28 mA
+XMBDNO GP BOOST_P VDD VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; as XMBDNP, up to 0.14 mA, because twice that rang at 100 MHz while sourcing
 
 * COMPENSATION
 * Cascoded Miller capacitors feed the cascode sources, so L_eff goes with the gate node's own
