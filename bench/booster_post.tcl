@@ -3,10 +3,10 @@ source [file join [file dirname [file normalize [info script]]] lib measure.tcl]
 # CASES
 # Step time, sign of the output step, settling time, level span, span before the step,
 # and the booster side that must conduct from the step to the end of the level span
-# (none on the 12.7 V/us fall, where the push is nearly off). The 12.7 V/us ramps end
-# 63 ns after their steps and the 25 V/us fall 40 ns after its step. Just before the
-# fast step the push is still settling from its turn-on, so that case's initial level
-# is taken over 4 ns only.
+# (none on the 12.7 V/us fall, where the push conducts at some corners only). The
+# 12.7 V/us ramps end 63 ns after their steps and the 25 V/us fall 40 ns after its step.
+# Just before the fast step the push is still settling from its turn-on, so that case's
+# initial level is taken over 4 ns only.
 namespace eval booster_post {
     variable cases {
         rise      {step 2.563e-6 sign 1  settle 48e-9 span 15e-9 before 20e-9 side pull}
@@ -14,7 +14,11 @@ namespace eval booster_post {
         fast_fall {step 4.824e-6 sign -1 settle 28e-9 span 10e-9 before 4e-9  side push}
     }
     variable conducting 10e-6
-    variable step_range {15e-3 25e-3}
+
+    # At the slow corners with the coil's 32 mA the fast fall crosses over during its level
+    # span, with the first stage fully steered, and its step has reached only 15 to 16 mV
+    # there. Half the step still fails.
+    variable step_range {12e-3 25e-3}
     variable fail_pct 100.0
 }
 

@@ -43,11 +43,13 @@ XMP VOUT GP VDD VDD sg13_hv_pmos w=2000u l=0.4u ng=500 as=381.2p ad=380p ps=2199
 XMN VOUT GN VSS VSS sg13_hv_nmos w=1000u l=0.45u ng=500 as=190.6p ad=190p ps=1195u pd=1190u   ; 2 um fingers, sinks 50 mA at 0.8 V at the slow corner
 
 * SLEW BOOSTER
-* A degenerated pair on the same inputs, each side loaded by a threshold sink 12.5% above
-* its half of the tail, so nothing flows at DC. Beyond about 30 mV of error the excess is
-* mirrored out. A rising output pulls it equally from both cascode sources, where the
-* first stage's own current enters, because a pull on a gate node alone cut the phase
-* margin at 50 mA sourced to 3 degrees. A falling output pushes it into GP.
+* A degenerated pair on the same inputs, each side loaded by a threshold sink above its half
+* of the tail, so nothing flows at DC. Beyond about 30 mV of error the excess is mirrored
+* out. A rising output pulls it equally from both cascode sources, where the first stage's
+* own current enters, because a pull on a gate node alone cut the phase margin at 50 mA
+* sourced to 3 degrees. A falling output pushes it into GP. The push's sink sits half as
+* far above the tail as the pull's, because with the push off a 12.7 V/us fall rang by
+* 28% at fast while the stage sourced the whole load.
 * Beyond the dead zone the pull's transconductance is 0.92, 0.89, 0.99 and 1.12 times gm1 at
 * slow_cold, slow, tt and fast (4.7 to 6.6 mS against 5.1 to 5.9 mS), and the push's is 0.16,
 * 0.11, 0.15 and 0.23 times gm1 (0.6 to 1.3 mS), as `make booster-gm` reads them.
@@ -58,8 +60,8 @@ XMBINA BOOST_DOWN VREF BOOST_SA VDD sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.
 XMBINB BOOST_UP FB_GATE BOOST_SB VDD sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u   ; matched to XMBINA
 XMBREF BOOST_REF IB_AMP VDD VDD sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; threshold from the same reference as the tails, 20 uA to save supply current
 XMBREFD BOOST_REF BOOST_REF VSS VSS sg13_hv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u   ; 4 fingers of the sinks' 2.5 um
-XMBTHA BOOST_DOWN BOOST_REF VSS VSS sg13_hv_nmos w=22.5u l=2u ng=9 as=4.65p ad=4.65p ps=28.72u pd=28.72u   ; 9 fingers, 45 uA, 12.5% above the 40 uA half tail
-XMBTHB BOOST_UP BOOST_REF VSS VSS sg13_hv_nmos w=22.5u l=2u ng=9 as=4.65p ad=4.65p ps=28.72u pd=28.72u   ; matched to XMBTHA
+XMBTHA BOOST_DOWN BOOST_REF VSS VSS sg13_hv_nmos w=21.25u l=2u ng=9 as=4.39p ad=4.39p ps=27.33u pd=27.33u   ; 42.5 uA, 6.25% above the half tail, so the push conducts on a 12.7 V/us fall
+XMBTHB BOOST_UP BOOST_REF VSS VSS sg13_hv_nmos w=22.5u l=2u ng=9 as=4.65p ad=4.65p ps=28.72u pd=28.72u   ; 9 fingers of 2.5 um, 45 uA, 12.5% above the 40 uA half tail
 XMBUPD BOOST_UP BOOST_UP VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; short, so its gate node stays fast at a few uA
 XMBUPF FOLD_R BOOST_UP VSS VSS sg13_hv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u   ; 20 times, up to 0.7 mA
 XMBUPM MIRROR_R BOOST_UP VSS VSS sg13_hv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u   ; matched to XMBUPF

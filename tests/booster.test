@@ -186,11 +186,19 @@ test pull-on-push-off {a strong pull does not stand in for the push} -body {
 # STEP CHECK
 test swapped-edge {a fast fall that steps up fails} -body {
     booster_post::evaluate [bench_data -heights {20e-3 -20e-3 20e-3}]
-} -returnCodes error -match glob -result {step at 4.824e-06 s is*expected -0.015*}
+} -returnCodes error -match glob -result {step at 4.824e-06 s is*expected -0.012*}
 
 test double-step {a step of twice the height fails} -body {
     booster_post::evaluate [bench_data -heights {40e-3 -20e-3 -20e-3}]
 } -returnCodes error -match glob -result {step at 2.563e-06 s is*}
+
+test half-step {a step of half the height fails} -body {
+    booster_post::evaluate [bench_data -heights {20e-3 -20e-3 -10e-3}]
+} -returnCodes error -match glob -result {step at 4.824e-06 s is*}
+
+test slow-step {a fast fall that has reached 13 mV still reads its overshoot} -body {
+    case_figure [bench_data -heights {20e-3 -20e-3 -13e-3}] fast_fall overshoot_pct
+} -match near -result {4.599 0.1}
 
 # INPUTS
 test missing-file {a missing data file fails and prints no figure} -body {
