@@ -51,8 +51,8 @@ XMN VOUT GN VSS VSS sg13_hv_nmos w=1000u l=0.45u ng=500 as=190.6p ad=190p ps=119
 * far above the tail as the pull's, because with the push off a 12.7 V/us fall rang by
 * 28% at fast while the stage sourced the whole load.
 * Beyond the dead zone the pull's transconductance is 0.92, 0.89, 0.99 and 1.12 times gm1 at
-* slow_cold, slow, tt and fast (4.7 to 6.6 mS against 5.1 to 5.9 mS), and the push's is 0.16,
-* 0.11, 0.15 and 0.23 times gm1 (0.6 to 1.3 mS), as `make booster-gm` reads them.
+* slow_cold, slow, tt and fast (4.7 to 6.6 mS against 5.1 to 5.9 mS), and the push's is 0.17,
+* 0.11, 0.15 and 0.23 times gm1 (0.6 to 1.4 mS), as `make booster-gm` reads them.
 XMBTAILA BOOST_SA IB_AMP VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; 40 uA a side
 XMBTAILB BOOST_SB IB_AMP VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; matched to XMBTAILA
 XRBOOST BOOST_SA BOOST_SB VSS rppd w=1u l=5u b=0   ; with the pair, full current at about 300 mV of error
