@@ -41,9 +41,9 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 
 * REFERENCES
 * Rise and fall over 0.4 to 1.2 V in 126 ns are 12.7 V/us at the output, the steepest slope
-* of the 5 MHz envelope, and the steps land at 1.6 V out. The push conducts little on that
-* fall, so a second fall in 64 ns (25 V/us out) follows a slow rise, with its step 24 ns in,
-* once the push has turned on.
+* of the 5 MHz envelope, and the steps land at 1.6 V out. The push is only partly on during
+* that fall, so a second fall in 64 ns (25 V/us out) follows a slow rise, with its step
+* 24 ns in, once the push has turned on.
 Vramp ramp 0 pwl(0 0.4 2.5u 0.4 2.626u 1.2 3.3u 1.2 3.426u 0.4 4u 0.4 4.2u 1.2 4.8u 1.2 4.864u 0.4)
 Vstep step ramp pwl(0 0 2.563u 0 2.564u 10m 3.363u 10m 3.364u 0 4.5u 0 4.501u 10m 4.824u 10m 4.825u 0)
 Xbase vdd ramp vout_base stage
