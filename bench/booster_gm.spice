@@ -1,4 +1,4 @@
-booster_gm: lin_amp booster and input pair currents against the input error, output held at 1.6 V
+booster_gm: lin_amp booster currents against the input error and gm1, output held at 1.6 V
 
 * DEVICE UNDER TEST
 Xbias ib_amp ib_comp vdd 0 bias
@@ -24,8 +24,8 @@ Rhold hold vout 0.1
 * run into the rails. Each output device is therefore copied, gate on the booster's node
 * and drain held at its quiescent voltage, which the control section reads at zero error.
 * The copies carry the sizes of XMBUPF, XMBUPM and XMBDNO.
-Xpull_fold hold_fold xamp.boost_up 0 0 sg13_hv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-Xpull_mirror hold_mirror xamp.boost_up 0 0 sg13_hv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+Xpull_fold hold_fold xamp.boost_up 0 0 sg13_hv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+Xpull_mirror hold_mirror xamp.boost_up 0 0 sg13_hv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 Xpush hold_gp xamp.boost_p vdd vdd sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Vfold hold_fold 0 0.4
 Vmirror hold_mirror 0 3
@@ -34,7 +34,6 @@ Vgp hold_gp 0 2
 .option rshunt=1e12
 .save v(vref) v(xamp.fb_gate) v(xamp.fold_r) v(xamp.mirror_r) v(gp)
 .save @n.xpull_fold.nsg13_hv_nmos[ids] @n.xpull_mirror.nsg13_hv_nmos[ids] @n.xpush.nsg13_hv_pmos[ids]
-.save @n.xamp.xminp.nsg13_hv_pmos[ids] @n.xamp.xminn.nsg13_hv_pmos[ids]
 
 .control
 set num_threads=1
@@ -42,8 +41,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* QUIESCENT DRAINS
+* QUIESCENT DRAINS AND GM1
+* gm1 is one input device's own transconductance at the operating point.
 op
+let gm1 = @n.xamp.xminp.nsg13_hv_pmos[gm]
+let gm1_ms = gm1*1e3
+echo "gm1_ms = $&gm1_ms"
 let fold = v(xamp.fold_r)
 let mirror = v(xamp.mirror_r)
 let gate = v(gp)
@@ -53,39 +56,30 @@ alter Vmirror dc = $&mirror
 alter Vgp dc = $&gate
 
 * SWEEPS
-* Each sweep starts near zero error, where the operating point converges, and runs away
-* from it, the pull's up and the push's down.
-dc Vref 0.79 1.1 0.5m
+* Each sweep starts at the operating point's own reference, the only one where the operating
+* point converged at fast, and runs away from it, the pull's up and the push's down.
+dc Vref 0.8 1.1 0.5m
 let error = v(vref) - v(xamp.fb_gate)
 let pull = @n.xpull_fold.nsg13_hv_nmos[ids] + @n.xpull_mirror.nsg13_hv_nmos[ids]
-let pair = @n.xamp.xminn.nsg13_hv_pmos[ids] - @n.xamp.xminp.nsg13_hv_pmos[ids]
 let gm_pull = deriv(pull)/deriv(error)
-let gm_pair = deriv(pair)/deriv(error)
-wrdata booster_gm_up.dat error pull pair gm_pull gm_pair
+wrdata booster_gm_up.dat error pull gm_pull
 set up_plot = $curplot
 
-dc Vref 0.81 0.5 -0.5m
+dc Vref 0.8 0.5 -0.5m
 let error = v(vref) - v(xamp.fb_gate)
 let push = @n.xpush.nsg13_hv_pmos[ids]
-let pair = @n.xamp.xminn.nsg13_hv_pmos[ids] - @n.xamp.xminp.nsg13_hv_pmos[ids]
 let gm_push = -deriv(push)/deriv(error)
-let gm_pair = deriv(pair)/deriv(error)
-wrdata booster_gm_down.dat error push pair gm_push gm_pair
+wrdata booster_gm_down.dat error push gm_push
 
 * TRANSCONDUCTANCES
-* Pull and push are read at their steepest and gm1 at zero error. The pair's
-* differential current over the error is gm1 of one side.
-* Failing values stand unless each measure finds its event.
-let gm1 = -1
+* Pull and push are read at their steepest. Failing values stand unless each measure
+* finds its event.
 let push_peak = -1
 let push_on = 1
-meas dc gm1 find gm_pair when error=0
 meas dc push_peak max gm_push
 meas dc push_on find error when push=10u rise=1
-let gm1_ms = gm1*1e3
 let gm_push_ms = push_peak*1e3
 let push_on_mv = push_on*1e3
-echo "gm1_ms = $&gm1_ms"
 echo "gm_push_ms = $&gm_push_ms"
 echo "push_on_mv = $&push_on_mv"
 

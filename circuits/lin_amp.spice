@@ -50,9 +50,9 @@ XMN VOUT GN VSS VSS sg13_hv_nmos w=1000u l=0.45u ng=500 as=190.6p ad=190p ps=119
 * sourced to 3 degrees. A falling output pushes it into GP. The push's sink sits half as
 * far above the tail as the pull's, because with the push off a 12.7 V/us fall rang by
 * 28% at fast while the stage sourced the whole load.
-* Beyond the dead zone the pull's transconductance is 0.92, 0.89, 0.99 and 1.12 times gm1 at
-* slow_cold, slow, tt and fast (4.7 to 6.6 mS against 5.1 to 5.9 mS), and the push's is 0.17,
-* 0.11, 0.15 and 0.23 times gm1 (0.6 to 1.4 mS), as `make booster-gm` reads them.
+* Beyond the dead zone the pull's transconductance is 0.63, 0.67, 0.67 and 0.69 times gm1 at
+* slow_cold, slow, tt and fast (3.7 to 5.3 mS against 5.7 to 7.6 mS), and the push's is 0.14,
+* 0.11, 0.13 and 0.18 times gm1 (0.6 to 1.4 mS), as `make booster-gm` reads them.
 XMBTAILA BOOST_SA IB_AMP VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; 40 uA a side
 XMBTAILB BOOST_SB IB_AMP VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; matched to XMBTAILA
 XRBOOST BOOST_SA BOOST_SB VSS rppd w=1u l=5u b=0   ; with the pair, full current at about 300 mV of error
@@ -63,8 +63,8 @@ XMBREFD BOOST_REF BOOST_REF VSS VSS sg13_hv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9
 XMBTHA BOOST_DOWN BOOST_REF VSS VSS sg13_hv_nmos w=21.25u l=2u ng=9 as=4.39p ad=4.39p ps=27.33u pd=27.33u   ; 42.5 uA, 6.25% above the half tail, so the push conducts on a 12.7 V/us fall
 XMBTHB BOOST_UP BOOST_REF VSS VSS sg13_hv_nmos w=22.5u l=2u ng=9 as=4.65p ad=4.65p ps=28.72u pd=28.72u   ; 9 fingers of 2.5 um, 45 uA, 12.5% above the 40 uA half tail
 XMBUPD BOOST_UP BOOST_UP VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; short, so its gate node stays fast at a few uA
-XMBUPF FOLD_R BOOST_UP VSS VSS sg13_hv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u   ; 20 times, up to 0.7 mA
-XMBUPM MIRROR_R BOOST_UP VSS VSS sg13_hv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u   ; matched to XMBUPF
+XMBUPF FOLD_R BOOST_UP VSS VSS sg13_hv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u   ; 16 times, up to 0.56 mA, so the pull stays below gm1 at every corner
+XMBUPM MIRROR_R BOOST_UP VSS VSS sg13_hv_nmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u   ; matched to XMBUPF
 XMBDND BOOST_DOWN BOOST_DOWN VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as XMBUPD
 XMBDNM BOOST_P BOOST_DOWN VSS VSS sg13_hv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; 4 times
 XMBDNP BOOST_P BOOST_P VDD VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; folds the push up to VDD

@@ -101,6 +101,35 @@ Efficiency cost of the booster
    The rest was not separated, and the booster's current on the sine was not recorded.
    A threshold reference of a quarter of the current would give back about 0.1 point.
 
+Booster bench that never turned the push on
+   The booster bench's 12.7 V/us fall left the push at 1.1 uA at fast, 6.2 uA at tt and at most 22 uA at slow_cold, and its conducting check looked at the rise only, so the fall passed as "booster conducting" with the push off.
+   The bench now adds a 25 V/us fall with its 10 mV step 24 ns into the ramp, after the push conducts, and checks the pull on the rise and the push on the 25 V/us fall for at least 10 uA from the step to the end of the judged span.
+   Every case also runs with the coil at 0, where the stage sources the whole load.
+   At slow and slow_cold with the coil's 32 mA the 25 V/us fall crosses over during its level span, and the step reaches only 16.2 and 15.3 mV, so the step check accepts 12 to 25 mV.
+
+Slew booster, fourth attempt: a weaker, earlier push
+   On a 25 V/us fall with the coil at 0 the push at 8 times its diode rang at about 100 MHz for four cycles as it turned on, and at fast the slope went 43, 14, 36, 18 and 31 V/us (booster bench, tt and fast, extracted core).
+   An ideal 2.69 mS from the input error into GP, the push's transconductance at fast, left 37.9 degrees at 0.4 V and 50 mA sourced and 9.2 dB at 0.8 V and 50 mA sunk (loop bench with injection, fast, schematic lin_amp).
+   The push is now 4 times its diode, and the same check keeps at least 66.3 degrees and 11.1 dB at every point and corner.
+   With the push off, a 12.7 V/us fall with the coil at 0 overshot by 27.2% at fast, a ring of the main loop at about 20 MHz (booster bench, extracted core).
+   Halving the push alone (28.4%) or pushing through the mirror instead (32.2%) did not mend it.
+   The push's sink now sits 6.25% above its half tail instead of 12.5%, so the push carries 14 to 21 uA on that fall and the overshoot is 14.5%.
+   The threshold reference is 20 uA instead of 40 uA, and the tracking efficiency rose by 0.05 to 0.09 points (64.50, 65.98, 72.44 and 63.89% at tt, slow, slow_cold and fast, tracking bench, extracted core).
+   The falling slope is 38.5, 44.9, 53.7 and 65.0 V/us at slow_cold, slow, tt and fast (48.0 to 80.4 before), because the weaker push gives less current on a full step (slew bench, extracted core).
+
+Slew booster, fifth attempt: the pull below gm1
+   The pull at 20 times its diode was 4.7 to 6.6 mS beyond its dead zone, and at fast above gm1 at the same corner.
+   An ideal transconductance of that size from the input error, split between the two cascode sources, left 47.0 to 48.6 degrees but only 5.0 to 6.5 dB of gain margin at the 50 mA sourced points and the BUCK_EN-low idle point (loop bench with injection, every corner, schematic lin_amp).
+   The pull is now 16 times its diode, 3.7 to 5.3 mS or 0.63 to 0.69 of gm1 at the same corner, where gm1 is one input device's own transconductance at the operating point (5.7 to 7.6 mS, booster_gm bench).
+   The same check then gives at least 48.8 degrees and 6.1 to 7.4 dB (loop bench with injection).
+   Ten decibels with the pull conducting would take a pull of about 0.2 gm1, which would leave the rising slope far below 25 V/us, so the pull-on state is judged by the booster bench's transient instead, as the overshoot that 45 degrees gives.
+   The rising slope fell from 31.4 to 26.8 V/us at slow_cold, and is 34.4, 40.7 and 47.3 V/us at slow, tt and fast (slew bench, extracted core).
+   The small step on the 12.7 V/us rise now overshoots by 10.4% at tt (18.5% before, booster bench, extracted core).
+
+Operating point of the booster sweep at fast
+   With the pull at 16 times, the booster sweep's DC analysis at fast failed its first point at 0.79 V ("timestep too small" at the bias), although the operating point at 0.8 V converged.
+   Both sweeps now start at 0.8 V and run away from it, and gm1 is read as the input device's own transconductance at the operating point, because near zero error the closed loop moves the error by only a fifth of the reference step and the pair's differential current over it read 5.9 to 7.4 mS at fast depending on the point.
+
 MIM parts above the PCell's range
    The 12 pF cascoded capacitor was one instance, above the 8 pF that the kit's MIM PCell draws.
    The compensation capacitors are now built from parts of 3.75 to 5 pF.

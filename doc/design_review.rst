@@ -311,5 +311,45 @@ Review of the revised plan
    * - P4
      - A booster conducts in ordinary tracking and then sets the loop's forward transconductance, which the loop bench's DC points never see.
      - serious
-     - The booster's pull is about 3.8 mS against gm1 of 5.7 to 7.6 mS, and it enters where the first stage's own current does. A pull on a gate node was tried first and rang (design notes).
-     - ``booster`` bench, project row ``booster_overshoot`` (23%) at every corner: a 20 mV step halfway up and down a 12.7 V/us ramp, with the rising booster's current printed and the figure failing when it is below 10 uA.
+     - The booster's pull is 0.63 to 0.69 of gm1 and its push 0.11 to 0.18 of gm1 at the same corner, and the pull enters where the first stage's own current does. A pull on a gate node was tried first and rang (design notes). With an ideal injection of the pull's size the loop keeps at least 48.8 degrees but only 6.1 to 7.4 dB of gain margin, which stays open (``signoff/pending``, ``booster_pull_injection``).
+     - ``booster`` bench, project row ``booster_overshoot`` (23%) at every corner, see S1. ``make booster-gm`` and ``make injection`` (outside CI).
+
+Review of the slew and faithful-model landing
+---------------------------------------------
+
+The landing with the slew booster, the slew and booster benches and the transistors on the 5 MHz envelope was read as a designer reads it (the booster's netlist, the benches and their post scripts, the model and its characterisation), and the booster bench was rerun on scratch copies with steeper falls and with the coil current at 0, beside a DC sweep of the booster alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The booster bench never turned the falling push on (1.1 uA at fast and at most 22 uA at slow_cold on the 12.7 V/us fall), yet its row called the fall "booster conducting", and the conducting check looked at the rise only.
+     - serious
+     - A 25 V/us fall with its step placed after the push conducts, the conducting check on the pull for the rise and on the push for the 25 V/us fall (at least 10 uA from the step to the end of the judged span), and every case run with the coil's 32 mA and with the coil at 0. The push at 8 times its diode rang at about 100 MHz as it turned on, and with the push off a 12.7 V/us fall overshot by 27.2% at fast with the coil at 0. The push is now 4 times its diode and its threshold sits 6.25% above its half tail, and the pull is 16 times its diode (design notes, fourth and fifth attempts).
+     - Project row ``booster_overshoot`` (23%) at every corner with ``at = {icoil = ["32m", "0"]}``, worst of the three cases. ``tests/booster.test`` fails a fall whose push is off or switches off early. The injection check (``make injection``, outside CI) reruns the loop bench with an ideal transconductance of the push's and of the pull's drawn size at every corner (design notes).
+   * - S2
+     - The model's slope was the booster at full drive with no dead zone, so it never bound on the 5 MHz envelope and the model read 0.15 to 0.24% against 0.56 to 1.17% on the transistors (gap 0.949 points at slow_cold against 1).
+     - serious
+     - The model's slope has the main path's own slew plus the booster's gain beyond its dead zone, each direction fitted to the output's lag on reference ramps of 2.5 to 25 V/us through crossover (``bench/model/ramps.spice``), and the model is run on the same ramps.
+     - The model bench prints the transistors' and the model's lag on every ramp side by side, and rows ``envelope_transistors`` and ``envelope_gap`` at every corner. ``tests/characterise.test`` recovers known slope parameters from synthetic lags and fails on garbled or missing ramps.
+   * - S3
+     - current_slew_up and current_slew_down were the voltage slope over the heavy copy's 25 ohm, not a limit of the stage, and no row could see them.
+     - serious
+     - Both parameters and the drop state are removed, and L_eff carries the current's derivative again. A coil copy in the large deck steps the coil current by 32 mA in 1 ns and the stage follows at 4 to 7 A/us, so it shows no limit of its own.
+     - The model bench prints the coil copy's current rates (``param`` table and ``current_coil_*`` figures) at every corner.
+   * - S4
+     - The booster's header compared the pull at slow_cold with gm1 at slow, and the push's own transconductance was not stated.
+     - minor
+     - The header states the pull's and the push's transconductance as fractions of gm1 at the same corner, from ``make booster-gm``.
+     - ``make booster-gm`` and ``make injection`` (outside CI), recorded in the design notes.
+   * - S5
+     - The model's switching rate on the 1 MHz sine was 0.767 MHz at slow where the transistors switch once a period, and no row compared the two.
+     - minor
+     - The agreement bench counts the transistors' rising LX edges from 5 to 9 us and prints them over the 4 us window beside the model's mean rate over the same window.
+     - Project row ``switching_rate_agreement`` (0.3 MHz, from the switching energy that the rate moves) at every corner. ``tests/agreement.test`` covers the edge count and the signed difference.

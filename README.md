@@ -119,10 +119,15 @@ Every MOS lies inside the HV model card's range (L of 0.45 um nMOS or 0.40 um pM
 
 The linear stage's first stage can only deliver twice its branch current into its cascoded Miller capacitors, which held a 0.8 to 2.4 V step to about 5.5 V/us at slow_cold before the booster.
 A slew booster inside lin_amp adds current only under a large error.
-It is a degenerated pMOS pair on the same inputs as the first stage, whose two sides each feed a threshold sink 12.5% above their half of its tail, so it carries nothing at DC and turns on beyond about 30 mV of input error.
-For a rising output it pulls equally from both cascode sources of the first stage, where the first stage's own current enters, at about 3.8 mS against the first stage's 5.7 to 7.6 mS, and for a falling output it pushes into GP.
+It is a degenerated pMOS pair on the same inputs as the first stage, whose two sides each feed a threshold sink above their half of its tail, so it carries nothing at DC.
+For a rising output it pulls equally from both cascode sources of the first stage, where the first stage's own current enters, beyond about 30 to 40 mV of input error (sink 12.5% above the half tail).
+For a falling output it pushes into GP beyond about 20 to 33 mV (sink 6.25% above), so that the push already conducts on a 12.7 V/us fall.
+The pull's transconductance beyond its dead zone is 0.73 to 0.90 times gm1 and the push's 0.11 to 0.23 times gm1 at the same corner (`make booster-gm`).
 The `slew` bench holds the sustained 20 to 80% slope of a 0.8 to 2.4 V step and back at 25 V/us, twice the steepest slope of the 5 MHz envelope, with the PA load and the coil current held so that the stage crosses from sinking to sourcing.
-The `booster` bench steps the reference by 10 mV halfway along a 12.7 V/us ramp, where the booster conducts, and holds the overshoot of the difference between two stages, one stepped and one not, to 23%, which 45 degrees of phase margin gives.
+The `booster` bench steps the reference by 10 mV halfway along a 12.7 V/us rise and fall and 24 ns into a 25 V/us fall, and holds the overshoot of the difference between two stages, one stepped and one not, to 23%, which 45 degrees of phase margin gives.
+It runs with the coil's 32 mA, so that the stage crosses over at 1.6 V, and with the coil at 0, so that the stage sources the whole load.
+The pull must carry at least 10 uA through the judged span of the rise and the push through that of the 25 V/us fall, or the case reads 100%.
+The push is off on the 12.7 V/us fall at some corners, which is a real operating state, so that case has no conducting check.
 
 ## Drawn core
 
