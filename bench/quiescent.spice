@@ -38,6 +38,8 @@ Rl lx_l vout 0.25
 Xcount sw_buf sw_lv vddlv_c vss_c sg13g2_buf_1
 
 .save v(vout) i(vdd) i(vddlv)
+.save @n.xdut.xamp.xmbupf.nsg13_hv_nmos[ids] @n.xdut.xamp.xmbupm.nsg13_hv_nmos[ids]
+.save @n.xdut.xamp.xmbdno.nsg13_hv_pmos[ids]
 .tran 1n 6u 0 5n
 
 .control
@@ -58,5 +60,13 @@ if vout_mean > 1.5 and vout_mean < 1.7
 end
 echo "iq_ma = $&iq_ma"
 echo "vout_v = $&vout_mean"
+
+* SLEW BOOSTER AT REST
+* Pull and push outputs together, which carry nothing unless the input error leaves the dead zone
+let booster = abs(@n.xdut.xamp.xmbupf.nsg13_hv_nmos[ids]) + abs(@n.xdut.xamp.xmbupm.nsg13_hv_nmos[ids]) + abs(@n.xdut.xamp.xmbdno.nsg13_hv_pmos[ids])
+let booster_idle = 1
+meas tran booster_idle avg booster from=5u to=6u > /dev/null
+let booster_idle_ua = booster_idle * 1e6
+echo "booster_idle_ua = $&booster_idle_ua"
 .endc
 .end

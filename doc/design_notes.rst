@@ -130,6 +130,12 @@ Operating point of the booster sweep at fast
    With the pull at 16 times, the booster sweep's DC analysis at fast failed its first point at 0.79 V ("timestep too small" at the bias), although the operating point at 0.8 V converged.
    Both sweeps now start at 0.8 V and run away from it, and gm1 is read as the input device's own transconductance at the operating point, because near zero error the closed loop moves the error by only a fifth of the reference step and the pair's differential current over it read 5.9 to 7.4 mS at fast depending on the point.
 
+Booster conducting at rest
+   With both threshold sinks drawn at 7 fingers, 35 uA against the 40 uA half tail (planted fault booster_threshold), the booster conducts at rest, and its pull and push carry 175 uA together at tt (quiescent bench, schematic lin_amp).
+   The quiescent current then fell to 3.52 mA and the output rose to 1.620 V, so the quiescent row does not see it.
+   The loop's gain margin fell to 7.2 dB and its phase margin to 41.5 degrees at tt (loop bench), the booster bench read 31.4% at tt with the pull at 20 times, and one of 30 offset samples reached 16.3 mV.
+   The quiescent bench now prints the booster's output current at rest, and the row booster_idle holds it to 1 uA at every corner (0.08 to 4.2 nA without the fault), so the fault costs four runs of 25 s instead of four loop runs of 2.5 to 5 minutes.
+
 MIM parts above the PCell's range
    The 12 pF cascoded capacitor was one instance, above the 8 pF that the kit's MIM PCell draws.
    The compensation capacitors are now built from parts of 3.75 to 5 pF.

@@ -332,7 +332,7 @@ The landing with the slew booster, the slew and booster benches and the transist
      - The booster bench never turned the falling push on (1.1 uA at fast and at most 22 uA at slow_cold on the 12.7 V/us fall), yet its row called the fall "booster conducting", and the conducting check looked at the rise only.
      - serious
      - A 25 V/us fall with its step placed after the push conducts, the conducting check on the pull for the rise and on the push for the 25 V/us fall (at least 10 uA from the step to the end of the judged span), and every case run with the coil's 32 mA and with the coil at 0. The push at 8 times its diode rang at about 100 MHz as it turned on, and with the push off a 12.7 V/us fall overshot by 27.2% at fast with the coil at 0. The push is now 4 times its diode and its threshold sits 6.25% above its half tail, and the pull is 16 times its diode (design notes, fourth and fifth attempts).
-     - Project row ``booster_overshoot`` (23%) at every corner with ``at = {icoil = ["32m", "0"]}``, worst of the three cases. ``tests/booster.test`` fails a fall whose push is off or switches off early. The injection check (``make injection``, outside CI) reruns the loop bench with an ideal transconductance of the push's and of the pull's drawn size at every corner (design notes).
+     - Project row ``booster_overshoot`` (23%) at every corner with ``at = {icoil = ["32m", "0"]}``, worst of the three cases. ``tests/booster.test`` fails a fall whose push is off or switches off early. Project row ``booster_idle`` (1 uA at rest, quiescent bench) at every corner, failed by the planted fault ``booster_threshold`` (threshold sinks below the half tail). The injection check (``make injection``, outside CI) reruns the loop bench with an ideal transconductance of the push's and of the pull's drawn size at every corner (design notes).
    * - S2
      - The model's slope was the booster at full drive with no dead zone, so it never bound on the 5 MHz envelope and the model read 0.15 to 0.24% against 0.56 to 1.17% on the transistors (gap 0.949 points at slow_cold against 1).
      - serious

@@ -277,6 +277,7 @@ The two commands for a first look:
 
 `make BENCH` runs any other bench at the typical corner (tracking, switching, slew, booster, quiescent, hysteresis, offset, loop, startup, comp_delay, power, model, agreement), `make osdi` compiles the model into `build/model`, `make counter` runs the edge counter's testbench, `make flow` places and routes the counter and times it, `make plots` draws the tracking and switching plots into `doc/`, and `make layout-png` redraws the picture of the drawn core.
 `make crossed` runs each block's shortest bench at three crossed corners outside CI and writes `doc/crossed_corners.rst` (see below).
+`make booster-gm` sweeps the linear stage's input error at each locked corner and prints the booster's pull and push transconductance beside gm1, and `make injection` reruns the loop bench at each corner with an ideal transconductance of each path's size from the input error (both outside CI, design notes).
 `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the folders of a whole sign-off run (`MODELS_RUN` and `CORE_RUN`, by default `build/signoff/leotrack` and `build/signoff/leotrack_core`), and RUN names that run in the text.
 The CI entry point is `.ci/run`.
 It installs Tcl, tcllib and make from Debian and needs gnuplot only for `make plots` and `make datasheet`.
@@ -300,9 +301,9 @@ The whole-modulator benches (tracking, switching) were not run at the crossings.
 | `bench/` | ngspice testbenches, one for each figure prefix, their Tcl post scripts, the bond-wire model, the counter's co-simulation wrapper and the script of its Icarus bench |
 | `bench/lib/measure.tcl` | Measurement library: tracking error with best-fit delay, energy-corrected efficiency, edge frequency, ripple, peaks, switch stress, the counter's window, and the slope, overshoot and settling of a large step and the overshoot of a small one |
 | `signoff/` | `leotrack.toml` (benches, cells and the project's own rows), `leotrack_core.toml` (the drawn core), the locked limits files, and `pending` |
-| `corners/` | Configurations of the crossed corners, outside CI |
+| `corners/` | Configurations of the crossed corners and of the booster sweep, outside CI |
 | `rtl/` | The edge counter |
 | `flow/` | The counter's flow script, constraints and OpenROAD flow settings |
 | `model/` | The averaged Verilog-A model |
-| `tests/` | Tcl unit tests of the measurement scripts with their inputs in `tests/cases/`, the counter's testbench in `tests/counter/`, and the planted faults in `tests/faults/` |
+| `tests/` | Tcl unit tests of the measurement scripts with their inputs in `tests/cases/` (the envelope tables are written by `tests/cases/generate.tcl` when the tests run), the counter's testbench in `tests/counter/`, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review table, design notes, crossed corners, plots and their generators |
