@@ -472,6 +472,8 @@ Transistors on the 5 MHz envelope with the ramp-fitted model
    The transistors read 0.638, 0.728, 1.166 and 0.559% at tt, slow, slow_cold and fast, the model 0.721, 0.967, 1.449 and 0.593% over the same span, and the gap is -0.08, -0.24, -0.28 and -0.03 points, against +0.48, +0.49, +0.95 and +0.38 before (model bench, extracted core and model, booster as before its push was halved).
    The model's 10 MHz error rose from 0.414 to 1.942% at tt and from 1.046 to 3.354% at slow_cold (model bench, model).
    Its efficiency on the sine is 64.79% at tt and the agreement gap 0.339 points (agreement bench, tt, model and extracted core).
+   With the final booster (push at 4 times, pull at 16 times) the transistors read 0.693, 0.820, 1.325 and 0.591%, the model 0.835, 1.102, 1.612 and 0.651%, and the gap is -0.14, -0.28, -0.29 and -0.06 points at tt, slow, slow_cold and fast (model bench, clean-clone CI run of 97aa04e, extracted core and model).
+   The model's 10 MHz error is then 2.34, 2.94, 3.69 and 1.87%, inside the 4% stretch at every corner.
 
 Model slower than the transistors on a small step
    On the 1.5 to 1.7 V step the transistors rise at 8.27, 7.03, 6.01 and 9.77 V/us and the model at 7.31, 5.76, 4.93 and 10.21 V/us at tt, slow, slow_cold and fast (large deck, extracted core, and model).
@@ -512,3 +514,11 @@ CI over 30 minutes with the slew and envelope benches
    The 180 CPU-minute aim is missed by 25 minutes.
    On one thread at tt the tracking deck now takes 2.6 minutes and the switching deck 5.4, the transistors on the 5 MHz envelope took 6.3 before their step was doubled, and the 120 hysteresis samples take about 26 minutes in all.
    The two benches that characterise still spend 3.5 minutes each on it at every corner, because benches share no results, and the tracking deck runs in the tracking bench and again in the agreement bench.
+
+CI over 30 minutes with the booster in both directions and the ramp fit
+   The first clean-clone CI with the booster bench's two coil cases, the ramps deck in both benches that characterise and the booster fault on the loop bench took 45.4 minutes on 8 cores and 277 CPU-minutes, with SIGNOFF PASS on both configurations.
+   Its fault phase alone took 10.5 minutes, because the booster fault reran the loop bench at every corner (4.5 CPU-minutes a corner) after every other bench had finished.
+   The fault now fails the row booster_idle on the quiescent bench, 25 s a corner, and the next clean-clone CI, of 97aa04e, took 31.2 minutes and 221 CPU-minutes, with a fault phase of 3 minutes.
+   The 30-minute aim is missed by 1.2 minutes and the 180 CPU-minute aim by 41 minutes.
+   Against the run of 154130f (205 CPU-minutes) the booster bench costs about 8 CPU-minutes more (eight runs of 1.5 to 1.7 minutes instead of four) and the ramps deck with the model's ramp runs about 1.5 CPU-minutes at each corner in each of the two benches that characterise.
+   The largest users are still the model bench (the transistors on the 5 MHz envelope and the characterisation, 9 to 11 minutes of wall time a corner), the 120 hysteresis samples, the four switching runs and the agreement bench.
