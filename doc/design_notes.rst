@@ -122,6 +122,8 @@ Slew booster, fifth attempt: the pull below gm1
    An ideal transconductance of that size from the input error, split between the two cascode sources, left 47.0 to 48.6 degrees but only 5.0 to 6.5 dB of gain margin at the 50 mA sourced points and the BUCK_EN-low idle point (loop bench with injection, every corner, schematic lin_amp).
    The pull is now 16 times its diode, 3.7 to 5.3 mS or 0.63 to 0.69 of gm1 at the same corner, where gm1 is one input device's own transconductance at the operating point (5.7 to 7.6 mS, booster_gm bench).
    The same check then gives at least 48.8 degrees and 6.1 to 7.4 dB (loop bench with injection).
+   At each corner, gm1, the pull and the push are 6.51, 4.37 and 0.85 mS at tt, 5.73, 3.83 and 0.62 mS at slow, 5.99, 3.74 and 0.85 mS at slow_cold and 7.60, 5.25 and 1.37 mS at fast (booster_gm bench, schematic lin_amp, bias extracted).
+   The worst points with the pull injected are 51.1 degrees and 6.8 dB at tt, 48.8 degrees and 7.4 dB at slow, 51.6 degrees and 6.5 dB at slow_cold and 50.0 degrees and 6.1 dB at fast, and with the push injected 66.3 degrees and 12.1 dB, 66.5 degrees and 12.8 dB, 68.7 degrees and 13.0 dB and 66.9 degrees and 11.1 dB (loop bench with injection, same corners).
    Ten decibels with the pull conducting would take a pull of about 0.2 gm1, which would leave the rising slope far below 25 V/us, so the pull-on state is judged by the booster bench's transient instead, as the overshoot that 45 degrees gives.
    The rising slope fell from 31.4 to 26.8 V/us at slow_cold, and is 34.4, 40.7 and 47.3 V/us at slow, tt and fast (slew bench, extracted core).
    The small step on the 12.7 V/us rise now overshoots by 10.4% at tt (18.5% before, booster bench, extracted core).
@@ -520,5 +522,6 @@ CI over 30 minutes with the booster in both directions and the ramp fit
    Its fault phase alone took 10.5 minutes, because the booster fault reran the loop bench at every corner (4.5 CPU-minutes a corner) after every other bench had finished.
    The fault now fails the row booster_idle on the quiescent bench, 25 s a corner, and the next clean-clone CI, of 97aa04e, took 31.2 minutes and 221 CPU-minutes, with a fault phase of 3 minutes.
    The 30-minute aim is missed by 1.2 minutes and the 180 CPU-minute aim by 41 minutes.
+   The clean-clone CI of 8af0740, which adds only documents to 97aa04e, gave the same figures in every row in 34.2 minutes and 242 CPU-minutes, so the run time varies by about 10% between runs on this machine.
    Against the run of 154130f (205 CPU-minutes) the booster bench costs about 8 CPU-minutes more (eight runs of 1.5 to 1.7 minutes instead of four) and the ramps deck with the model's ramp runs about 1.5 CPU-minutes at each corner in each of the two benches that characterise.
    The largest users are still the model bench (the transistors on the 5 MHz envelope and the characterisation, 9 to 11 minutes of wall time a corner), the 120 hysteresis samples, the four switching runs and the agreement bench.
