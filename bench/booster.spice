@@ -57,12 +57,11 @@ Xstep vdd step vout_step stage
 set num_threads=1
 run
 let difference = v(vout_step) - v(vout_base)
-let vout = v(vout_base)
 let boost_up = @n.xbase.xamp.xmbupf.nsg13_hv_nmos[ids] + @n.xbase.xamp.xmbupm.nsg13_hv_nmos[ids]
 let boost_down = @n.xbase.xamp.xmbdno.nsg13_hv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata booster.dat difference vout boost_up boost_down
+wrdata booster.dat difference boost_up boost_down
 .endc
 .end

@@ -44,7 +44,7 @@ XMN VOUT GN VSS VSS sg13_hv_nmos w=1000u l=0.45u ng=500 as=190.6p ad=190p ps=119
 
 * SLEW BOOSTER
 * A degenerated pair on the same inputs, each side loaded by a threshold sink above its half
-* of the tail, so nothing flows at DC. Beyond about 30 mV of error the excess is mirrored
+* of the tail, so nothing flows at DC. Beyond 20 to 40 mV of error the excess is mirrored
 * out. A rising output pulls it equally from both cascode sources, where the first stage's
 * own current enters, because a pull on a gate node alone cut the phase margin at 50 mA
 * sourced to 3 degrees. A falling output pushes it into GP. The push's sink sits half as
