@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] lib measure.tcl]
 
 proc main {arguments} {
     set options [measure::parse_options $arguments {-t1 5e-6 -t2 9e-6 -start 2e-6 -target 1.6
-        -inductance 10e-6 -capacitance 100e-12 -gain 2.0 -data {}}]
+        -inductance 10e-6 -capacitance 100e-12 -coil_resistance 0.25 -gain 2.0 -data {}}]
     set t1 [dict get $options -t1]
     set t2 [dict get $options -t2]
     set path [dict get $options -data]
@@ -10,7 +10,8 @@ proc main {arguments} {
         set path [file join $::env(SIGNOFF_DIR) tracking.dat]
     }
 
-    set data [measure::read_data $path {time vout vref il iload psupply lx pvdd pgnd vss pgate ngate pdrive ndrive}]
+    set data [measure::read_data $path {time vout vref il iload psupply lx pvdd pgnd vss pgate ngate pdrive ndrive
+        vdd_chip vddlv_chip ivdd_pin ipvdd_pin ivddlv_pin imp imn isp isn iclp icln}]
     dict with data {}
 
     lassign [measure::tracking_error $time $vout $vref $t1 $t2 [dict get $options -gain]] rms delay
@@ -25,6 +26,9 @@ proc main {arguments} {
                          - [dict get $options -target]}]
     set bounce [measure::peak_magnitude $time $vss $t1 $t2]
 
+    set loss [measure::loss_split $data $t1 $t2 [dict get $options -inductance] \
+        [dict get $options -capacitance] [dict get $options -coil_resistance]]
+
     puts [format "error_mv = %.4f" [expr {$rms * 1e3}]]
     puts [format "efficiency_pct = %.3f" [expr {$efficiency * 100}]]
     puts [format "buck_share_pct = %.3f" [expr {$current_share * 100}]]
@@ -36,6 +40,12 @@ proc main {arguments} {
     puts [format "stress_vgd_v = %.4f" $vgd]
     puts [format "vss_bounce_mv = %.3f" [expr {$bounce * 1e3}]]
     puts [format "powerup_overshoot_mv = %.2f" [expr {$overshoot * 1e3}]]
+
+    # LOSS SPLIT
+    foreach name {drawn load total source sink quiescent clamp_reverse clamp_forward switch coil rest} {
+        set label [expr {$name in {drawn load} ? "${name}_mw" : "loss_${name}_mw"}]
+        puts [format "%s = %.3f" $label [expr {[dict get $loss $name] * 1e3}]]
+    }
 }
 
 if {[catch {main $argv} message]} {

@@ -174,9 +174,8 @@ proc measure::product {a b} {
 
 # EFFICIENCY AND SHARES
 
-# Load energy over supply energy less stored energy
-proc measure::efficiency {times vout iload psupply il t1 t2 inductance capacitance} {
-    set load_energy [integrate $times [product $vout $iload] $t1 $t2]
+# Supply energy less the energy stored in L and C over the window
+proc measure::drawn_energy {times vout psupply il t1 t2 inductance capacitance} {
     set supply_energy [integrate $times $psupply $t1 $t2]
 
     set il1 [value_at $times $il $t1]
@@ -190,6 +189,13 @@ proc measure::efficiency {times vout iload psupply il t1 t2 inductance capacitan
     if {$drawn <= 0.0} {
         error "supply energy less stored energy is $drawn J, not positive"
     }
+    return $drawn
+}
+
+# Load energy over supply energy less stored energy
+proc measure::efficiency {times vout iload psupply il t1 t2 inductance capacitance} {
+    set load_energy [integrate $times [product $vout $iload] $t1 $t2]
+    set drawn [drawn_energy $times $vout $psupply $il $t1 $t2 $inductance $capacitance]
     return [expr {$load_energy / $drawn}]
 }
 
@@ -203,6 +209,72 @@ proc measure::shares {times vout il iload t1 t2} {
     set current_share [expr {[time_mean $times $il $t1 $t2] / $load_current}]
     set power_share [expr {[time_mean $times [product $vout $il] $t1 $t2] / $load_power}]
     return [list $current_share $power_share]
+}
+
+# LOSS SPLIT
+
+# Mean of (high - low) * current
+proc measure::device_power {times high low current t1 t2} {
+    set power [lmap a $high b $low i $current {expr {($a - $b) * $i}}]
+    return [time_mean $times $power $t1 $t2]
+}
+
+# Mean power of a diode, reverse-biased part and forward part
+# The current is positive from anode to cathode. A sample counts as reverse-biased
+# where the anode lies below the cathode, so both parts add to the whole mean.
+proc measure::diode_power {times anode cathode current t1 t2} {
+    set reverse {}
+    set forward {}
+    foreach a $anode c $cathode i $current {
+        set power [expr {($a - $c) * $i}]
+        if {$a < $c} {
+            lappend reverse $power
+            lappend forward 0.0
+        } else {
+            lappend reverse 0.0
+            lappend forward $power
+        }
+    }
+    return [list [time_mean $times $reverse $t1 $t2] [time_mean $times $forward $t1 $t2]]
+}
+
+# Where the drawn power goes, as mean powers over the window
+# Device currents are positive in normal conduction (imp out of the output pMOS drain,
+# imn into the output nMOS drain, isp out of the pMOS switch drain, isn into the nMOS
+# switch drain) and pin currents positive into the chip. The rest is the drawn power
+# less the load and every item, so the items add to the loss exactly.
+proc measure::loss_split {columns t1 t2 inductance capacitance coil_resistance} {
+    dict with columns {}
+    set span [expr {$t2 - $t1}]
+    set drawn [expr {[drawn_energy $time $vout $psupply $il $t1 $t2 $inductance $capacitance] / $span}]
+    set load [time_mean $time [product $vout $iload] $t1 $t2]
+
+    # Linear stage
+    set source [device_power $time $vdd_chip $vout $imp $t1 $t2]
+    set sink [device_power $time $vout $vss $imn $t1 $t2]
+
+    # Supply pins less the output pMOS
+    set rest_of_vdd [lmap i $ivdd_pin p $imp {expr {$i - $p}}]
+    set quiescent [expr {[time_mean $time [product $vdd_chip $rest_of_vdd] $t1 $t2]
+                         + [time_mean $time [product $vddlv_chip $ivddlv_pin] $t1 $t2]}]
+
+    # Clamps, XDCLP from LX to PVDD and XDCLN from PGND to LX
+    lassign [diode_power $time $lx $pvdd $iclp $t1 $t2] high_reverse high_forward
+    lassign [diode_power $time $pgnd $lx $icln $t1 $t2] low_reverse low_forward
+
+    set switch [expr {[device_power $time $pvdd $lx $isp $t1 $t2]
+                      + [device_power $time $lx $pgnd $isn $t1 $t2]}]
+    set coil [expr {$coil_resistance * [time_mean $time [product $il $il] $t1 $t2]}]
+
+    set items [dict create source $source sink $sink quiescent $quiescent \
+        clamp_reverse [expr {$high_reverse + $low_reverse}] \
+        clamp_forward [expr {$high_forward + $low_forward}] switch $switch coil $coil]
+    set total [expr {$drawn - $load}]
+    set rest $total
+    foreach value [dict values $items] {
+        set rest [expr {$rest - $value}]
+    }
+    return [dict merge $items [dict create rest $rest total $total drawn $drawn load $load]]
 }
 
 # TRACKING ERROR
