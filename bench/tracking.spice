@@ -48,9 +48,9 @@ Xcount sw_buf sw_lv vddlv_c vss_c sg13g2_buf_1
 
 * LOSS SPLIT
 * The bond wire inductors carry the VDD and PVDD pin currents apart, positive from chip to
-* board. ids is positive in normal conduction for both device types. ngspice reports the
-* clamps' rsmain current for all m copies, positive from LX through XDCLP and from PGND
-* through XDCLN.
+* board. ids is positive in both directions of conduction, from the terminal at the higher
+* potential. ngspice reports the clamps' rsmain current for all m copies, positive from LX
+* through XDCLP and from PGND through XDCLN.
 .save v(vdd_c) v(vddlv_c) i(l.xbw_vdd.lwire) i(l.xbw_pvdd.lwire)
 .save @n.xdut.xamp.xmp.nsg13_hv_pmos[ids] @n.xdut.xamp.xmn.nsg13_hv_nmos[ids]
 .save @n.xdut.xpower.xmsp.nsg13_hv_pmos[ids] @n.xdut.xpower.xmsn.nsg13_hv_nmos[ids]

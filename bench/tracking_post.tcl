@@ -28,6 +28,7 @@ proc main {arguments} {
 
     set loss [measure::loss_split $data $t1 $t2 [dict get $options -inductance] \
         [dict get $options -capacitance] [dict get $options -coil_resistance]]
+    set linear [measure::linear_split $data $t1 $t2]
 
     puts [format "error_mv = %.4f" [expr {$rms * 1e3}]]
     puts [format "efficiency_pct = %.3f" [expr {$efficiency * 100}]]
@@ -46,6 +47,13 @@ proc main {arguments} {
         set label [expr {$name in {drawn load} ? "${name}_mw" : "loss_${name}_mw"}]
         puts [format "%s = %.3f" $label [expr {[dict get $loss $name] * 1e3}]]
     }
+    foreach name {swing ripple through} {
+        puts [format "lin_%s_mw = %.3f" $name [expr {[dict get $linear $name] * 1e3}]]
+    }
+    puts [format "lin_through_ma = %.4f" [expr {[dict get $linear through_current] * 1e3}]]
+    set crossover [dict get $linear crossover_current]
+    puts [format "lin_crossover_ma = %.4f" [expr {$crossover < 0 ? -1.0 : $crossover * 1e3}]]
+    puts [format "lin_crossings = %d" [dict get $linear crossings]]
 }
 
 if {[catch {main $argv} message]} {

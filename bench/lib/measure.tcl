@@ -213,9 +213,11 @@ proc measure::shares {times vout il iload t1 t2} {
 
 # LOSS SPLIT
 
-# Mean of (high - low) * current
-proc measure::device_power {times high low current t1 t2} {
-    set power [lmap a $high b $low i $current {expr {($a - $b) * $i}}]
+# Mean channel power of a MOS from its terminal voltages and ids
+# The model reports ids from the terminal at the higher potential to the other in
+# either direction of conduction (drain and source swap), so the power is |VDS| ids.
+proc measure::channel_power {times drain source ids t1 t2} {
+    set power [lmap d $drain s $source i $ids {expr {abs($d - $s) * $i}}]
     return [time_mean $times $power $t1 $t2]
 }
 
@@ -239,10 +241,9 @@ proc measure::diode_power {times anode cathode current t1 t2} {
 }
 
 # Where the drawn power goes, as mean powers over the window
-# Device currents are positive in normal conduction (imp out of the output pMOS drain,
-# imn into the output nMOS drain, isp out of the pMOS switch drain, isn into the nMOS
-# switch drain) and pin currents positive into the chip. The rest is the drawn power
-# less the load and every item, so the items add to the loss exactly.
+# The MOS currents (imp, imn of the output pair, isp, isn of the switches) are the
+# model's ids, and the pin currents are positive into the chip. The rest is the drawn
+# power less the load and every item, so the items add to the loss exactly.
 proc measure::loss_split {columns t1 t2 inductance capacitance coil_resistance} {
     dict with columns {}
     set span [expr {$t2 - $t1}]
@@ -250,8 +251,8 @@ proc measure::loss_split {columns t1 t2 inductance capacitance coil_resistance} 
     set load [time_mean $time [product $vout $iload] $t1 $t2]
 
     # Linear stage
-    set source [device_power $time $vdd_chip $vout $imp $t1 $t2]
-    set sink [device_power $time $vout $vss $imn $t1 $t2]
+    set source [channel_power $time $vout $vdd_chip $imp $t1 $t2]
+    set sink [channel_power $time $vout $vss $imn $t1 $t2]
 
     # Supply pins less the output pMOS
     set rest_of_vdd [lmap i $ivdd_pin p $imp {expr {$i - $p}}]
@@ -262,8 +263,8 @@ proc measure::loss_split {columns t1 t2 inductance capacitance coil_resistance} 
     lassign [diode_power $time $lx $pvdd $iclp $t1 $t2] high_reverse high_forward
     lassign [diode_power $time $pgnd $lx $icln $t1 $t2] low_reverse low_forward
 
-    set switch [expr {[device_power $time $pvdd $lx $isp $t1 $t2]
-                      + [device_power $time $lx $pgnd $isn $t1 $t2]}]
+    set switch [expr {[channel_power $time $lx $pvdd $isp $t1 $t2]
+                      + [channel_power $time $lx $pgnd $isn $t1 $t2]}]
     set coil [expr {$coil_resistance * [time_mean $time [product $il $il] $t1 $t2]}]
 
     set items [dict create source $source sink $sink quiescent $quiescent \
@@ -275,6 +276,58 @@ proc measure::loss_split {columns t1 t2 inductance capacitance coil_resistance} 
         set rest [expr {$rest - $value}]
     }
     return [dict merge $items [dict create rest $rest total $total drawn $drawn load $load]]
+}
+
+# Loss of a class-B stage carrying the net current, sourcing from the supply or sinking
+# to ground
+proc measure::class_b_power {supply output ground net} {
+    lmap a $supply o $output g $ground i $net {
+        expr {$i >= 0 ? ($a - $o) * $i : ($o - $g) * -$i}
+    }
+}
+
+# Linear stage loss as swing, ripple and through current, mean powers in W
+# The net current imp - imn is lost class B in the device that carries it, and the
+# smaller of imp and imn runs through both from VDD to VSS, so the three parts add to
+# the source and sink items exactly. The swing part is the class-B loss of what an
+# ideal buck carrying the mean would leave, the net plus the coil current less its mean,
+# on the same voltages. The ripple part is the rest of the class-B loss, which includes
+# the coil's lag. The crossover current is the mean of imp and imn where the net current
+# changes sign, -1 without a crossing.
+proc measure::linear_split {columns t1 t2} {
+    dict with columns {}
+    set net [lmap p $imp n $imn {expr {$p - $n}}]
+    set through [lmap p $imp n $imn {expr {min($p, $n)}}]
+    set output [lmap i $net l $il {expr {$i + $l}}]
+    set mean_output [time_mean $time $output $t1 $t2]
+    set ideal [lmap i $output {expr {$i - $mean_output}}]
+
+    set class_b [time_mean $time [class_b_power $vdd_chip $vout $vss $net] $t1 $t2]
+    set swing [time_mean $time [class_b_power $vdd_chip $vout $vss $ideal] $t1 $t2]
+    set through_power [time_mean $time [lmap a $vdd_chip g $vss i $through {expr {($a - $g) * $i}}] $t1 $t2]
+
+    # Crossovers
+    set currents {}
+    set first [expr {[find_index $time $t1] + 1}]
+    set last [find_index $time $t2]
+    for {set k $first} {$k <= $last} {incr k} {
+        set a [lindex $net $k-1]
+        set b [lindex $net $k]
+        if {($a < 0) != ($b < 0)} {
+            set fraction [expr {$a / ($a - $b)}]
+            set pair_a [expr {0.5 * ([lindex $imp $k-1] + [lindex $imn $k-1])}]
+            set pair_b [expr {0.5 * ([lindex $imp $k] + [lindex $imn $k])}]
+            lappend currents [expr {$pair_a + $fraction * ($pair_b - $pair_a)}]
+        }
+    }
+    set crossover -1.0
+    if {[llength $currents] > 0} {
+        set crossover [expr {[tcl::mathop::+ {*}$currents] / [llength $currents]}]
+    }
+
+    return [dict create swing $swing ripple [expr {$class_b - $swing}] through $through_power \
+        through_current [time_mean $time $through $t1 $t2] crossover_current $crossover \
+        crossings [llength $currents]]
 }
 
 # TRACKING ERROR
