@@ -47,11 +47,12 @@ Xcount sw_buf sw_lv vddlv_c vss_c sg13g2_buf_1
 .save v(xdut.xpower.pgate_drive) v(xdut.xpower.ngate_drive)
 
 * LOSS SPLIT
-* The bond wire inductors carry the VDD and PVDD pin currents apart, positive from chip to
-* board. ids is positive in both directions of conduction, from the terminal at the higher
-* potential. ngspice reports the clamps' rsmain current for all m copies, positive from LX
-* through XDCLP and from PGND through XDCLN.
-.save v(vdd_c) v(vddlv_c) i(l.xbw_vdd.lwire) i(l.xbw_pvdd.lwire)
+* VDD and PVDD share the board node, so the VDD pin current is read from its own bond
+* wire's inductor, positive from chip to board. ids is positive in both directions of
+* conduction, from the terminal at the higher potential. ngspice reports the clamps'
+* rsmain current for all m copies, positive from LX through XDCLP and from PGND through
+* XDCLN.
+.save v(vdd_c) v(vddlv_c) i(l.xbw_vdd.lwire)
 .save @n.xdut.xamp.xmp.nsg13_hv_pmos[ids] @n.xdut.xamp.xmn.nsg13_hv_nmos[ids]
 .save @n.xdut.xpower.xmsp.nsg13_hv_pmos[ids] @n.xdut.xpower.xmsn.nsg13_hv_nmos[ids]
 .save @r.xdut.xpower.xdclp.rsmain[i] @r.xdut.xpower.xdcln.rsmain[i]
@@ -76,7 +77,6 @@ let ndrive = v(xdut.xpower.ngate_drive)
 let vdd_chip = v(vdd_c)
 let vddlv_chip = v(vddlv_c)
 let ivdd_pin = -i(l.xbw_vdd.lwire)
-let ipvdd_pin = -i(l.xbw_pvdd.lwire)
 let ivddlv_pin = -i(vddlv)
 let imp = @n.xdut.xamp.xmp.nsg13_hv_pmos[ids]
 let imn = @n.xdut.xamp.xmn.nsg13_hv_nmos[ids]
@@ -87,6 +87,6 @@ let icln = @r.xdut.xpower.xdcln.rsmain[i]
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata tracking.dat vout vref il iload psupply lx pvdd pgnd vss pgate ngate pdrive ndrive vdd_chip vddlv_chip ivdd_pin ipvdd_pin ivddlv_pin imp imn isp isn iclp icln
+wrdata tracking.dat vout vref il iload psupply lx pvdd pgnd vss pgate ngate pdrive ndrive vdd_chip vddlv_chip ivdd_pin ivddlv_pin imp imn isp isn iclp icln
 .endc
 .end

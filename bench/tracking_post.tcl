@@ -11,7 +11,7 @@ proc main {arguments} {
     }
 
     set data [measure::read_data $path {time vout vref il iload psupply lx pvdd pgnd vss pgate ngate pdrive ndrive
-        vdd_chip vddlv_chip ivdd_pin ipvdd_pin ivddlv_pin imp imn isp isn iclp icln}]
+        vdd_chip vddlv_chip ivdd_pin ivddlv_pin imp imn isp isn iclp icln}]
     dict with data {}
 
     lassign [measure::tracking_error $time $vout $vref $t1 $t2 [dict get $options -gain]] rms delay
