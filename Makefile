@@ -6,11 +6,13 @@ BENCHES := tracking switching slew booster quiescent hysteresis offset loop comp
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # CROSSED CORNERS
-# Each block's shortest bench once at the crossings beyond the locked corners
-CROSSED_CORNERS := fast_hot_low,slow_fast_passives,fast_slow_passives
-CROSSED_BENCHES := offset loop hysteresis power startup
+# Each block's shortest bench and the whole modulator once at the crossings beyond the
+# locked corners. Every corner here must be defined in corners/crossed.toml and
+# corners/crossed_core.toml.
+CROSSED_CORNERS := fast_hot_low,slow_fast_passives,fast_slow_passives,hot_high,slow_cold_high
+CROSSED_BENCHES := offset loop hysteresis power startup tracking switching
 
-.PHONY: sim test unit signoff startup layout layout-png osdi plots crossed datasheet counter flow booster-gm injection $(BENCHES)
+.PHONY: sim test unit signoff startup layout layout-png osdi plots crossed coils datasheet counter flow booster-gm injection $(BENCHES)
 
 sim: tracking
 
@@ -68,19 +70,31 @@ datasheet:
 	tclsh doc/datasheet.tcl $(if $(DRAFT),-allow-missing) $(MODELS_RUN) $(CORE_RUN) "$(RUN)"
 
 crossed: layout $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES) core.sense))
-	tclsh doc/crossed.tcl $(filter %.log,$^)
+	tclsh doc/crossed.tcl -corners $(CROSSED_CORNERS) $(filter %.log,$^)
 
-build/crossed/core.sense.log: FORCE
-	@mkdir -p build/crossed
-	$(SIGNOFF) sim corners/crossed_core.toml sense --corner $(CROSSED_CORNERS) --samples 0 --at iout=25m,-25m -j 3 > $@ 2>&1 || true
+build/crossed/%.log: RUN = $(SIGNOFF) sim corners/crossed.toml $* --corner $(CROSSED_CORNERS) --samples 0 -j 3
+build/crossed/startup.log: RUN = $(SIGNOFF) sim corners/crossed.toml startup --corner $(CROSSED_CORNERS) --at ramp=1u,1m -j 3
+build/crossed/core.sense.log: RUN = $(SIGNOFF) sim corners/crossed_core.toml sense --corner $(CROSSED_CORNERS) --samples 0 --at iout=25m,-25m -j 3
 
-build/crossed/startup.log: FORCE
-	@mkdir -p build/crossed
-	$(SIGNOFF) sim corners/crossed.toml startup --corner $(CROSSED_CORNERS) --at ramp=1u,1m -j 6 > $@ 2>&1 || true
+# COIL SWEEP
+# Never run by CI. The switching bench with its co-simulated edge counter, with 6.8 and
+# 15 uH at tt and the deck's 10 uH at every locked and crossed corner. The crossed runs
+# are those of make crossed, so make crossed coils runs them once.
+LOCKED_CORNERS := tt,slow,slow_cold,fast
+COIL_LOGS := build/coils/tt.log build/coils/locked.log build/crossed/switching.log
 
-build/crossed/%.log: FORCE
-	@mkdir -p build/crossed
-	$(SIGNOFF) sim corners/crossed.toml $* --corner $(CROSSED_CORNERS) --samples 0 -j 3 > $@ 2>&1 || true
+coils: layout $(COIL_LOGS)
+	tclsh doc/coil_sweep.tcl $(COIL_LOGS)
+
+build/coils/tt.log: RUN = $(SIGNOFF) sim $(CONFIG) switching --corner tt --at coil=6.8u,15u -j 2 --out build/coils/tt
+build/coils/locked.log: RUN = $(SIGNOFF) sim $(CONFIG) switching --corner $(LOCKED_CORNERS) -j 3 --out build/coils/locked
+
+# LOGGED RUNS
+# The command goes on the first line and its exit code on the last, so that the generators
+# quote the command and tell a finished run from one cut short.
+build/crossed/%.log build/coils/%.log: FORCE
+	@mkdir -p $(@D)
+	@echo "command: $(RUN)" > $@; $(RUN) >> $@ 2>&1; echo "exit: $$?" >> $@
 
 # BOOSTER AT SMALL SIGNAL
 # Never run by CI. booster-gm sweeps the linear stage's input error at each corner and

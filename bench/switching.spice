@@ -30,7 +30,8 @@ Vbuck buck_en_src 0 pwl(0 0 1u {vdd})
 Rbuck buck_en_src buck_en 100
 
 * INDUCTOR AND PA
-L1 lx lx_l 10u
+.param coil=10u
+L1 lx lx_l {coil}
 Rl lx_l lx_m 0.25
 Vml lx_m vout 0
 Rpa vout 0 50
