@@ -92,9 +92,16 @@ build/coils/locked.log: RUN = $(SIGNOFF) sim $(CONFIG) switching --corner $(LOCK
 # LOGGED RUNS
 # The command goes on the first line and its exit code on the last, so that the generators
 # quote the command and tell a finished run from one cut short.
-build/crossed/%.log build/coils/%.log: FORCE
+define logged_run
 	@mkdir -p $(@D)
 	@echo "command: $(RUN)" > $@; $(RUN) >> $@ 2>&1; echo "exit: $$?" >> $@
+endef
+
+build/crossed/%.log: FORCE
+	$(logged_run)
+
+build/coils/%.log: FORCE
+	$(logged_run)
 
 # BOOSTER AT SMALL SIGNAL
 # Never run by CI. booster-gm sweeps the linear stage's input error at each corner and

@@ -72,7 +72,7 @@ proc main {arguments} {
 
         append text "$title\n[string repeat - [string length $title]]\n\n``$command``\n\n"
         if {[dict get $log exit] != 0} {
-            append text "The command exited with code [dict get $log exit].\n\n"
+            append text "The command exited with code [dict get $log exit], as signoff does when a row is missed or a run fails.\n\n"
         }
 
         set ran [lsort -unique [lmap point [dict get $parsed points] {dict get $point corner}]]
