@@ -1,4 +1,4 @@
-comp_delay: hyst_comp threshold-to-LX delay on 0.04 and 0.015 mV/ns input ramps
+comp_delay: hyst_comp threshold-to-LX delay on 0.05 and 0.0186 mV/ns input ramps
 
 * DEVICE UNDER TEST
 Xbias ib_amp ib_comp vdd 0 bias
@@ -15,13 +15,13 @@ Vddlv vddlv 0 pwl 0 0 1u {vdd_lv}
 
 * SENSE INPUTS
 * The sense resistors are driven as Thevenin sources, which is the same node as a
-* replica current into 170 ohm to ground. Vin is the differential input.
+* replica current into 200 ohm to ground. Vin is the differential input.
 Vcm cm 0 10m
 Vin in 0 pwl 0 -12m 1.5u -12m 7.5u 12m 13.5u -12m 14u -12m
 Bp sp_src 0 v = v(cm) + v(in) / 2
 Bn sn_src 0 v = v(cm) - v(in) / 2
-Xrsp sp_src sp 0 rppd w=4u l=2.2u b=0
-Xrsn sn_src sn 0 rppd w=4u l=2.2u b=0
+Xrsp sp_src sp 0 rppd w=4u l=2.8u b=0
+Xrsn sn_src sn 0 rppd w=4u l=2.8u b=0
 Xcw_sp sp 0 cparasitic c=100f
 Xcw_sn sn 0 cparasitic c=100f
 
@@ -110,7 +110,7 @@ let t[11] = t[10] + 1u
 let v[12] = vtop
 let t[12] = t[11] + 700n
 let index = 13
-let rate = 4e4
+let rate = 5e4
 while index < 23
   let v[index] = $vdn + 3m
   let t[index] = t[index - 1] + (v[index - 1] - v[index]) / 1e5
@@ -123,7 +123,7 @@ while index < 23
   let v[index + 4] = vtop
   let t[index + 4] = t[index + 3] + 300n
   let index = index + 5
-  let rate = 1.5e4
+  let rate = 1.86e4
 end
 let wave = vector(46)
 let index = 0

@@ -12,7 +12,7 @@ Vdd vdd 0 pwl 0 0 1u {vdd}
 Vddlv vddlv 0 pwl 0 0 1u {vdd_lv}
 
 * SENSE INPUTS
-* Thevenin sources behind the 170 ohm sense resistors. The triangle runs at
+* Thevenin sources behind the 200 ohm sense resistors. The triangle runs at
 * 1 mV/us from 1.5 to 10.5 mV of either sign, where the trips lie, so the comparator's
 * delay moves each threshold by about 0.05 mV, and at 10 mV/us elsewhere.
 Vcm cm 0 10m
@@ -20,8 +20,8 @@ Vin in 0 pwl 0 -12m 4u -12m 5.35u 1.5m 14.35u 10.5m 14.5u 12m 15.85u -1.5m 24.85
 + 25u -12m 26u -12m
 Bp sp_src 0 v = v(cm) + v(in) / 2
 Bn sn_src 0 v = v(cm) - v(in) / 2
-Xrsp sp_src sp 0 rppd w=4u l=2.2u b=0
-Xrsn sn_src sn 0 rppd w=4u l=2.2u b=0
+Xrsp sp_src sp 0 rppd w=4u l=2.8u b=0
+Xrsn sn_src sn 0 rppd w=4u l=2.8u b=0
 Xcw_sp sp 0 cparasitic c=100f
 Xcw_sn sn 0 cparasitic c=100f
 

@@ -268,12 +268,12 @@ HYST_PORTS = ["SP", "SN", "IB_COMP", "SW", "SW_LV", "VDD", "VDD_LV", "VSS"]
 # REPLICA_SENSE
 SENSE_N = [
     ("nmosHV", "XMRN", 2, 0.45, 1, ("MIR", "GN", "VSS")),
-    ("rppd", "XRDUMMYL", 2, 2.2, ("VSS", "VSS")),
-    ("rppd", "XRSP1", 2, 2.2, ("SP", "VSS")),
-    ("rppd", "XRSN1", 2, 2.2, ("SN", "VSS")),
-    ("rppd", "XRSN2", 2, 2.2, ("SN", "VSS")),
-    ("rppd", "XRSP2", 2, 2.2, ("SP", "VSS")),
-    ("rppd", "XRDUMMYR", 2, 2.2, ("VSS", "VSS")),
+    ("rppd", "XRDUMMYL", 2, 2.8, ("VSS", "VSS")),
+    ("rppd", "XRSP1", 2, 2.8, ("SP", "VSS")),
+    ("rppd", "XRSN1", 2, 2.8, ("SN", "VSS")),
+    ("rppd", "XRSN2", 2, 2.8, ("SN", "VSS")),
+    ("rppd", "XRSP2", 2, 2.8, ("SP", "VSS")),
+    ("rppd", "XRDUMMYR", 2, 2.8, ("VSS", "VSS")),
 ]
 SENSE_P = [
     ("pmosHV", "XMRP", 4, 0.4, 1, ("SP", "GP", "VDD")),

@@ -1,4 +1,4 @@
-model comparator: hyst_comp window and threshold-to-LX delay on a 0.04 mV/ns ramp
+model comparator: hyst_comp window and threshold-to-LX delay on a 0.05 mV/ns ramp
 
 * DEVICE UNDER TEST
 Xbias ib_amp ib_comp vdd 0 bias
@@ -13,13 +13,13 @@ Vddlv vddlv 0 pwl 0 0 1u {vdd_lv}
 
 * SENSE INPUTS
 * The sense resistors are driven as Thevenin sources, which is the same node as a
-* replica current into 170 ohm to ground. Vin is the differential input.
+* replica current into 200 ohm to ground. Vin is the differential input.
 Vcm cm 0 10m
 Vin in 0 pwl 0 -12m 2u -12m 14u 12m 26u -12m 27u -12m
 Bp sp_src 0 v = v(cm) + v(in) / 2
 Bn sn_src 0 v = v(cm) - v(in) / 2
-Xrsp sp_src sp 0 rppd w=4u l=2.2u b=0
-Xrsn sn_src sn 0 rppd w=4u l=2.2u b=0
+Xrsp sp_src sp 0 rppd w=4u l=2.8u b=0
+Xrsn sn_src sn 0 rppd w=4u l=2.8u b=0
 Xcw_sp sp 0 cparasitic c=100f
 Xcw_sn sn 0 cparasitic c=100f
 
@@ -76,7 +76,7 @@ echo "window_mv = $&window_mv"
 * The input sits below the lower threshold while the supplies ramp, rises to 3 mV
 * above the upper one, and BUCK_EN then rises with the comparator high, so the
 * pMOS switch builds up inductor current. The input then approaches each threshold
-* at 0.1 mV/ns and crosses it at 0.04 mV/ns from 3 mV before to 3 mV after, the
+* at 0.1 mV/ns and crosses it at 0.05 mV/ns from 3 mV before to 3 mV after, the
 * lower one first, as the loop does.
 let vtop = $vup + 3m
 let vbot = $vdn - 3m
@@ -93,11 +93,11 @@ let t[3] = t[2] + 1.7u
 let v[4] = $vdn + 3m
 let t[4] = t[3] + (v[3] - v[4]) / 1e5
 let v[5] = $vdn - 3m
-let t[5] = t[4] + 6m / 4e4
+let t[5] = t[4] + 6m / 5e4
 let v[6] = $vup - 3m
 let t[6] = t[5] + (v[6] - v[5]) / 1e5
 let v[7] = $vup + 3m
-let t[7] = t[6] + 6m / 4e4
+let t[7] = t[6] + 6m / 5e4
 let v[8] = vtop
 let t[8] = t[7] + 300n
 let wave = vector(18)
