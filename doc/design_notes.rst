@@ -193,6 +193,29 @@ Threshold-to-LX delay after the power stage was rebuilt
    The n-off resistor is now 14.3 kohm instead of 19.4 kohm, which gives a dead time of 6.4 ns at slow and 3.6 ns at fast and a delay of 39.07 ns.
    The margin is under 1 ns.
 
+Switch stress at ss, 3.6 V and -40 C
+   The power bench at ss, 3.6 V, -40 C with wcs passives (crossed corner slow_cold_high, schematic) read 4.031 V against the 4.0 V stress row, the pMOS drain to source at the falling LX edge with 72 mA.
+   LX fell at about 4 V/ns once the pMOS let go, and the LX sense turned the nMOS on only after LX had reached the low clamp, 0.36 V below PGND, while the bond wires lifted PVDD - PGND to 3.67 V.
+   The LX sense branches and the gates that enable them are now twice as wide, and the incoming switch is on 0.4 ns after LX passes half supply (power bench, slow_cold_high, schematic).
+   On a hard edge the outgoing switch lets go against the inductor current, and LX waits on a clamp for the whole dead time at the ripple's valley (32 mA on the low clamp, 24 mA on the high clamp in the power bench).
+   The stress there is the supply plus the clamp's steady drop (3.61 V and 0.37 V at slow_cold_high), and a shorter dead time would not lower it, because LX reaches that drop 0.2 ns after the switch lets go.
+   The power bench now reads 3.984 V at slow_cold_high, 3.968 V at fast, 3.859 V at hot_high, 3.620 V at tt, 3.351 V at slow and 3.389 V at slow_cold, against 4.031, 3.985, 3.935, 3.680, 3.378 and 3.454 V before (schematic).
+   The margin at slow_cold_high is 16 mV.
+
+Gate charge injection at the hard edge
+   At the end of the n-to-p dead time the last pull-up of pgate released its channel charge into pgate as it turned off, which lifted pgate 25 mV above PVDD while LX sat on the low clamp and gave 3.995 V gate to drain (power bench, slow_cold_high, schematic).
+   A dummy pMOS of half that device's area, with source and drain on pgate and its gate on p_drive1, takes the charge back out, and the gate-drain voltage now lies within 2 mV of the drain-source voltage at every corner (power bench, schematic).
+   A 24 um p_drive1 pull-down and an n-off resistor of 13.8 instead of 14.3 kohm keep the SW-to-LX delays from growing, and they moved by -0.02 to -0.38 ns at every corner (power bench, schematic).
+   The threshold-to-LX delay at slow read 38.98 ns on the fast ramp and 41.11 ns on the slow ramp, against 39.05 and 41.17 ns before (comp_delay bench, slow, extracted core, before the ramps were scaled to the new RS).
+
+Clamp leakage against the hard edges
+   The clamp facing the other rail leaks 0.525 mA at tt, 0.961 mA at slow, 2.623 mA at 3.6 V and 85 C, and 0.028 to 0.157 mA at -40 C (static deck of one 4000-cell clamp at each corner's supply).
+   The leakage scales with the cell count, while the drop at 30 mA at ss and -40 C is 0.353, 0.372, 0.395 and 0.427 V for 8000, 4000, 2000 and 1000 cells.
+   With 3000 and 2000 cells on each clamp the power bench reads 4.0015 and 4.078 V at slow_cold_high (schematic, with the faster LX sense), so both clamps stay at 4000 cells.
+   The high clamp cannot shrink alone, because the power bench's -50 mA half puts it on the same kind of hard edge at 24 mA (3.982 V at slow_cold_high).
+   A scratch stage that held the outgoing gate near its threshold through the dead time kept LX off the clamps (3.875 V at slow_cold_high with 4000 cells), but its SW-to-LX delays grew to 9.2 and 13.2 ns against 6.6 and 9.1 ns, and it was not kept.
+   That hold, with a gate that still swings fast, is the route to fewer clamp cells.
+
 Figures printed by meas
    ngspice's meas prints ``name = value`` lines, which the sign-off read as figures.
    Every meas in the benches writes to /dev/null, and each result is preset to a failing value, because a failed meas keeps its old value.
@@ -269,6 +292,13 @@ Coil current at the start of the delay bench
    The slow-ramp delay (delay_slow_ns) reads 35.33, 41.22, 39.73 and 29.69 ns before and 35.33, 41.21, 39.73 and 29.70 ns after.
    The static window stays at 12.81, 14.69, 10.36 and 10.91 mV, and il_at_rise_min_ma at 103.7, 67.3, 77.4 and 131.8 mA.
    The inductor current at the four measured edges lies between 67 and 257 mA at every corner and moved by less than 0.02 mA.
+
+Sense gain bounds for a larger RS
+   The sense_gain row holds the replica's copy ratio r to what keeps f = Vout (VDD - Vout) / (VDD L dI), with dI = 500 h / (RS r) + VDD td / L, within 0.7 to 3.5 MHz, and it was derived for 160 ohm with the specification's window of 8 to 18 mV and a delay of 20 to 60 ns.
+   For the 198 ohm of RS the same equations with that window allow r only up to 1.108, while the samples reach 1.197 (sense bench, fast, sinking, 30 samples, extracted core).
+   The window now has a floor of its own, row window_spread (at least 9.5 mV at 3.0 V over the corners and 30 samples, 9.96 mV at least in the last CI run), and the derivation with it and the specification's 18 mV gives 0.512 to 1.315.
+   The upper bound is taken and the lower stays at 0.63, so both bounds are the same or tighter.
+   The delay rows' ramps scale with RS, from 0.04 and 0.015 to 0.05 and 0.0186 mV/ns, and the delay hardly moved with them (33.84 against 34.21 ns at tt, comp_delay bench, extracted core).
 
 Whole modulator
 ---------------

@@ -219,7 +219,7 @@ Review of the model landing
 ---------------------------
 
 The landing with the averaged model, the edge counter and the datasheet was read as a designer reads it (netlists, the tracking and switching waveforms at tt and fast, the model and its characterisation, the layout and its extraction), and cases beyond the benches were run on scratch copies, one bench at one corner.
-G4, G5, G6, G8, G9 and G10 belong to the work on efficiency at every corner, which has not started, and they are open.
+G4 to G10 were taken up with the work on efficiency at every corner. G6 and G9 are not mended, for the reasons in their rows.
 
 .. list-table::
    :header-rows: 1
@@ -248,18 +248,18 @@ G4, G5, G6, G8, G9 and G10 belong to the work on efficiency at every corner, whi
    * - G4
      - With a coil other than 10 uH the co-simulated counter met "time reversal" in the Icarus shim and the switching run was voided.
      - serious
-     - The same fault voided the switching run at tt once the booster changed the step pattern. d_cosim cut an analog step back to a counter output, the solver then accepted a time before it, and Icarus cannot step back. The counter's output delay is now 5 ns, longer than the deck's 2 ns step limit, so no step is cut (design notes). The runs over several coils and the crossed corners belong to the efficiency work.
-     - Rows ``switching_frequency`` and ``counter_agreement`` at every corner. The coil runs are not done and stay listed in ``signoff/pending`` as ``cosim_other_coils``.
+     - The same fault voided the switching run at tt once the booster changed the step pattern. d_cosim cut an analog step back to a counter output, the solver then accepted a time before it, and Icarus cannot step back. The counter's output delay is now 5 ns, longer than the deck's 2 ns step limit, so no step is cut (design notes). The coil is a deck parameter, and ``make coils`` runs the switching bench with 6.8 and 15 uH at tt and with 10 uH at every locked and crossed corner, with the counter in the run.
+     - ``doc/coil_sweep.rst``, written by ``make coils`` on the final design: no run voided and the count equal to the LX edges in every run. ``tests/cosim_deck.test`` fails if the counter's output delay falls to the step limit. Rows ``switching_frequency`` and ``counter_agreement`` at every corner.
    * - G5
      - The power bench at ss, 3.6 V, -40 C with wcs passives gave 4.031 V against the 4.0 V stress row, and gate-oxide stress was argued from breakdown.
      - serious
-     - Open, part of the efficiency work, with the crossed corner slow_cold_high.
-     - None yet. Listed in ``signoff/pending`` as ``crossed_stress_slow_cold_high``.
+     - The LX sense turns the incoming switch on 0.4 ns after LX passes half supply (its branches twice as wide), and a dummy pMOS on pgate takes back the charge that the last pull-up injects as it turns off (design notes). The power bench reads 3.984 V at slow_cold_high, 16 mV inside the row. The README and the datasheet state VDS against the 5.3 V junction rating and VGS, VGD against the 3.3 V oxide rating, with the time above the die's supply.
+     - Crossed corner slow_cold_high with the power, tracking and switching benches in ``make crossed`` (``doc/crossed_corners.rst``); rows ``switch_stress_power``, ``switch_stress_tracking`` and ``switch_stress_switching`` at every locked corner; ``tracking`` and ``switching`` print ``stress_vds_above_ns``, ``stress_vgs_above_ns`` and ``stress_vgd_above_ns``.
    * - G6
      - One LX clamp leaks 0.96 mA at 3.0 V and 2.62 mA at 3.6 V at 85 C, and no corner combines high supply and heat.
      - minor
-     - Open, part of the efficiency work. The model now books this leakage as a static current (G2).
-     - ``model`` prints ``param_static_high_ma`` and ``param_static_low_ma``.
+     - Not mended. The stress at the hard edges is the supply plus the clamp's steady drop, so 3000 cells a clamp already give 4.0015 V and 2000 give 4.078 V at slow_cold_high, and the high clamp cannot shrink alone because the power bench's -50 mA half puts it on a hard edge too (design notes). A gate held near threshold through the dead time would keep LX off the clamps, but the scratch version slowed the SW-to-LX delay by 2.6 to 4 ns, and it is not built.
+     - Crossed corner hot_high with the tracking bench in ``make crossed``, which prints ``loss_clamp_reverse_mw``; the model prints ``param_static_high_ma`` and ``param_static_low_ma``. Efficiency at hot_high is stated in the README.
    * - G7
      - A reference step from 2.4 to 1.6 V undershot by about 150 mV in the stage, and no bench looked at large-step recovery.
      - minor
@@ -268,18 +268,18 @@ G4, G5, G6, G8, G9 and G10 belong to the work on efficiency at every corner, whi
    * - G8
      - The power-up overshoot reached 0.40 V with a 25 ohm load and 0.42 V at a crossed corner, beyond what the README stated.
      - minor
-     - Open, part of the efficiency work. The booster brought the tracking bench's power-up overshoot down to 32 to 103 mV over the four corners.
-     - ``tracking`` and ``switching`` print ``powerup_overshoot_mv``.
+     - The README now states the power-up overshoot of every run that printed it, the crossed corners and the coil sweep included.
+     - ``tracking`` and ``switching`` print ``powerup_overshoot_mv`` at every locked corner, in ``make crossed`` and in ``make coils``.
    * - G9
      - The window follows absolute temperature, so the ripple and its loss are about 40% larger hot.
      - minor
-     - Open, part of the efficiency work.
-     - Row ``hysteresis``; stretch row ``efficiency_every_corner``.
+     - Not mended. The window is set in weak inversion on purpose (design notes, latching window) and follows absolute temperature. A flatter window needs a temperature-stable steering current and a new drawing of the comparator. The ripple was cut through RS instead (G10), and the new project row ``window_spread`` holds the window at or above 9.5 mV, the floor from which the sense_gain bounds are derived.
+     - Rows ``hysteresis`` and ``window_spread``; stretch row ``efficiency_every_corner``, met at slow.
    * - G10
      - On the 1 MHz sine the ripple is larger than the load swing, so the linear stage carries +-25 mA and the stretch efficiency misses at tt and fast.
      - minor
-     - Open, part of the efficiency work.
-     - Stretch row ``efficiency_every_corner``, listed in ``signoff/pending``.
+     - RS rose from 160 to 198 ohm, which cuts the ripple at 1.6 V from 49.1 to 41.3 mA at tt (switching bench) and the output pair's ripple loss on the sine from 10.52 to 7.20 mW at tt (tracking bench's loss split). The tracking bench prints the loss split at every run, and the design notes keep the budget before and after.
+     - Stretch row ``efficiency_every_corner``, met at every locked corner; ``tracking`` prints the loss split; ``switching`` prints ``ripple_ma``.
 
 Review of the revised plan
 --------------------------
@@ -296,8 +296,8 @@ Review of the revised plan
    * - P1
      - A nominal ripple of 32 mA at tt leaves no frequency margin at ff, 3.6 V, -40 C with wcs passives.
      - serious
-     - Open, part of the efficiency work, which sizes the ripple at that corner.
-     - None yet.
+     - The ripple was sized at that crossing: with RS at 198 ohm the switching bench reads 2.71 MHz there (32.8 mA of ripple). The sense_gain bounds and the delay rows' ramps were derived again for 198 ohm (design notes), which took the upper sense_gain bound from 1.37 to 1.315 with the window held by the new row ``window_spread``.
+     - ``make crossed`` runs the switching bench at fast_slow_passives (``doc/crossed_corners.rst``); rows ``sense_gain`` (0.63 to 1.315), ``window_spread``, ``comp_delay_fast`` and ``comp_delay_slow`` (ramps of 0.05 and 0.0186 mV/ns).
    * - P2
      - A two-sided 1-point agreement lets the binding envelope row pass on an optimistic model (transistors at 4.8%, model at 3.9%).
      - serious

@@ -141,7 +141,7 @@ Each cell has an nMOS and resistor row in a ptap1 ring and a pMOS row in an ntap
 | Cell | Size (um) | Devices matched by LVS | Extracted wiring (fF) |
 |---|---|---|---|
 | hyst_comp | 200.0 x 58.0 | 43 | 510 |
-| replica_sense | 31.9 x 32.0 | 10 | 35 |
+| replica_sense | 31.9 x 32.5 | 10 | 36 |
 | bias | 128.4 x 44.0 | 22 | 181 |
 
 ![Drawn core](doc/core_layout.png)
@@ -238,7 +238,7 @@ The decks are in `bench/model/`, and `bench/lib/characterise.tcl` turns their fi
 
 | Parameter | Deck | How it is taken |
 |---|---|---|
-| window, delay | comparator | Window from a 2 mV/us triangle; threshold-to-LX delay on a 0.04 mV/ns ramp in both directions, weighted by the slope of each overshoot at 1.6 V |
+| window, delay | comparator | Window from a 2 mV/us triangle; threshold-to-LX delay on a 0.05 mV/ns ramp in both directions, weighted by the slope of each overshoot at 1.6 V |
 | sense_gain | linear | Sense voltage over i_lin between +25 and -25 mA, on replica_sense driven by lin_amp's output pair |
 | i_class_ab | linear | Class-AB bias that explains the supply-current drop from i_lin = 0 to -25 mA; the +25 mA point is printed as a check |
 | gain, f0, q | linear | DC gain at 10 kHz, and the pole pair that fits the closed-loop response at 5 MHz once the output impedance into the PA is taken out |
@@ -278,7 +278,7 @@ The two commands for a first look:
     make test    # the Tcl unit tests, the drawn core, then sign-off on both configurations
 
 `make BENCH` runs any other bench at the typical corner (tracking, switching, slew, booster, quiescent, hysteresis, offset, loop, startup, comp_delay, power, model, agreement), `make osdi` compiles the model into `build/model`, `make counter` runs the edge counter's testbench, `make flow` places and routes the counter and times it, `make plots` draws the tracking and switching plots into `doc/`, and `make layout-png` redraws the picture of the drawn core.
-`make crossed` runs each block's shortest bench at three crossed corners outside CI and writes `doc/crossed_corners.rst` (see below).
+`make crossed` runs each block's shortest bench and the whole-modulator benches at five crossed corners outside CI and writes `doc/crossed_corners.rst`, and `make coils` runs the switching bench with its co-simulated counter over coils and corners and writes `doc/coil_sweep.rst` (see below).
 `make booster-gm` sweeps the linear stage's input error at each locked corner and prints the booster's pull and push transconductance beside gm1, and `make injection` reruns the loop bench at each corner with an ideal transconductance of each path's size from the input error (both outside CI, design notes).
 `make datasheet RUN="..."` writes `doc/datasheet.md` and its plots from the folders of a whole sign-off run (`MODELS_RUN` and `CORE_RUN`, by default `build/signoff/leotrack` and `build/signoff/leotrack_core`), and RUN names that run in the text.
 The CI entry point is `.ci/run`.
@@ -301,7 +301,7 @@ The whole-modulator benches (tracking, switching) were not run at the crossings.
 | `circuits/` | The blocks and the top level |
 | `layout/` | The KLayout script of the drawn core and the one that draws its picture |
 | `bench/` | ngspice testbenches, one for each figure prefix, their Tcl post scripts, the bond-wire model, the counter's co-simulation wrapper and the script of its Icarus bench |
-| `bench/lib/measure.tcl` | Measurement library: tracking error with best-fit delay, energy-corrected efficiency, edge frequency, ripple, peaks, switch stress, the counter's window, and the slope, overshoot and settling of a large step and the overshoot of a small one |
+| `bench/lib/measure.tcl` | Measurement library: tracking error with best-fit delay, energy-corrected efficiency, the loss split, edge frequency, ripple, peaks, switch stress, the counter's window, and the slope, overshoot and settling of a large step and the overshoot of a small one |
 | `signoff/` | `leotrack.toml` (benches, cells and the project's own rows), `leotrack_core.toml` (the drawn core), the locked limits files, and `pending` |
 | `corners/` | Configurations of the crossed corners and of the booster sweep, outside CI |
 | `rtl/` | The edge counter |
