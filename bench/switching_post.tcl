@@ -36,6 +36,15 @@ proc main {arguments} {
     }
 
     lassign [measure::switch_stress $data] vds vgs vgd
+
+    # A window without a rising LX edge has no cycle, so the three times are left out
+    # and fail any row that reads them.
+    set above {}
+    try {
+        set above [measure::stress_above $data $start $stop]
+    } trap {MEASURE NO_EDGE} {message} {
+        puts stderr "switching_post: $message"
+    }
     set overshoot [expr {[measure::peak $time $vout [lindex $time 0] [dict get $options -powerup]] - $target}]
     set bounce [measure::peak_magnitude $time $vss $start $stop]
 
@@ -58,6 +67,11 @@ proc main {arguments} {
     puts [format "stress_vds_v = %.4f" $vds]
     puts [format "stress_vgs_v = %.4f" $vgs]
     puts [format "stress_vgd_v = %.4f" $vgd]
+    if {$above ne ""} {
+        foreach {kind label} {drain_source vds gate_source vgs gate_drain vgd} {
+            puts [format "stress_%s_above_ns = %.3f" $label [expr {[dict get $above $kind] * 1e9}]]
+        }
+    }
     puts [format "vss_bounce_mv = %.3f" [expr {$bounce * 1e3}]]
     puts [format "powerup_overshoot_mv = %.2f" [expr {$overshoot * 1e3}]]
     puts "count = [dict get $counter count]"

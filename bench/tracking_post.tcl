@@ -20,6 +20,15 @@ proc main {arguments} {
     lassign [measure::shares $time $vout $il $iload $t1 $t2] current_share power_share
     lassign [measure::switch_stress $data] vds vgs vgd
 
+    # A window without a rising LX edge has no cycle, so the three times are left out
+    # and fail any row that reads them.
+    set above {}
+    try {
+        set above [measure::stress_above $data $t1 $t2]
+    } trap {MEASURE NO_EDGE} {message} {
+        puts stderr "tracking_post: $message"
+    }
+
     # POWER-UP AND BOUNCE
     # The reference holds its mean until the start, so the target is a constant there.
     set overshoot [expr {[measure::peak $time $vout [lindex $time 0] [dict get $options -start]]
@@ -39,6 +48,11 @@ proc main {arguments} {
     puts [format "stress_vds_v = %.4f" $vds]
     puts [format "stress_vgs_v = %.4f" $vgs]
     puts [format "stress_vgd_v = %.4f" $vgd]
+    if {$above ne ""} {
+        foreach {kind label} {drain_source vds gate_source vgs gate_drain vgd} {
+            puts [format "stress_%s_above_ns = %.3f" $label [expr {[dict get $above $kind] * 1e9}]]
+        }
+    }
     puts [format "vss_bounce_mv = %.3f" [expr {$bounce * 1e3}]]
     puts [format "powerup_overshoot_mv = %.2f" [expr {$overshoot * 1e3}]]
 

@@ -2,6 +2,25 @@ package require Tcl 8.6
 
 namespace eval measure {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # Terminal pairs of the switches and their drivers, by kind
+    # pdrive and ndrive are the inputs of the last drivers.
+    variable stress_pairs {
+        drain_source {
+            {pvdd lx} {lx pgnd} {pvdd pgnd}
+            {pvdd pgate} {pgate pgnd} {pvdd ngate} {ngate pgnd}
+        }
+        gate_source {
+            {pgate pvdd} {ngate pgnd}
+            {pdrive pvdd} {pdrive pgnd} {ndrive pvdd} {ndrive pgnd}
+        }
+        gate_drain {
+            {pgate lx} {ngate lx} {pdrive pgate} {ndrive ngate}
+        }
+    }
+
+    # A pair counts as above the die's supply only beyond this margin, in volts
+    variable stress_margin 0.1
 }
 
 # OPTIONS
@@ -512,22 +531,131 @@ proc measure::worst_pair {columns pairs} {
 }
 
 # Switch and driver stress from node voltages
-# Columns: pvdd pgnd lx pgate ngate pdrive ndrive, the last two being the inputs of
-# the last drivers. Returns the largest |VDS|, |VGS| and |VGD|.
+# Columns: pvdd pgnd lx pgate ngate pdrive ndrive. Returns the largest |VDS|, |VGS|
+# and |VGD|.
 proc measure::switch_stress {columns} {
-    set drain_source {
-        {pvdd lx} {lx pgnd} {pvdd pgnd}
-        {pvdd pgate} {pgate pgnd} {pvdd ngate} {ngate pgnd}
+    variable stress_pairs
+    return [lmap kind {drain_source gate_source gate_drain} {
+        worst_pair $columns [dict get $stress_pairs $kind]
+    }]
+}
+
+# Part of one step, as fractions from 0 to 1, where a value linear from a to b is
+# above zero
+proc measure::positive_part {a b} {
+    if {$a > 0 && $b > 0} {
+        return {0.0 1.0}
     }
-    set gate_source {
-        {pgate pvdd} {ngate pgnd}
-        {pdrive pvdd} {pdrive pgnd} {ndrive pvdd} {ndrive pgnd}
+    if {$a > 0} {
+        return [list 0.0 [expr {$a / ($a - $b)}]]
     }
-    set gate_drain {
-        {pgate lx} {ngate lx} {pdrive pgate} {ndrive ngate}
+    if {$b > 0} {
+        return [list [expr {$a / ($a - $b)}] 1.0]
     }
-    return [list [worst_pair $columns $drain_source] [worst_pair $columns $gate_source] \
-        [worst_pair $columns $gate_drain]]
+    return {}
+}
+
+# Total length of a list of {start stop} intervals, overlaps counted once
+proc measure::union_length {intervals} {
+    set total 0.0
+    set reach -Inf
+    foreach interval [lsort -real -index 0 $intervals] {
+        lassign $interval start stop
+        if {$start >= $reach} {
+            set total [expr {$total + $stop - $start}]
+            set reach $stop
+        } elseif {$stop > $reach} {
+            set total [expr {$total + $stop - $reach}]
+            set reach $stop
+        }
+    }
+    return $total
+}
+
+# Time within [t1, t2] during which any of the pairs exceeds the die's supply
+# pvdd - pgnd by more than the margin
+# Every column is linear between samples, and so is each signed difference less the
+# supply, so the crossings on each step are exact. The two signs of one pair never
+# exceed together.
+proc measure::time_above_supply {columns pairs t1 t2} {
+    variable stress_margin
+    set times [dict get $columns time]
+    check_window $times $t1 $t2
+    set limit [lmap high [dict get $columns pvdd] low [dict get $columns pgnd] {
+        expr {$high - $low + $stress_margin}
+    }]
+    set excesses {}
+    foreach pair $pairs {
+        lassign $pair first second
+        set a_values [dict get $columns $first]
+        set b_values [dict get $columns $second]
+        lappend excesses [lmap a $a_values b $b_values s $limit {expr {$a - $b - $s}}] \
+            [lmap a $a_values b $b_values s $limit {expr {$b - $a - $s}}]
+    }
+
+    set total 0.0
+    set last [expr {min([find_index $times $t2], [llength $times] - 2)}]
+    for {set k [find_index $times $t1]} {$k <= $last} {incr k} {
+        set ta [lindex $times $k]
+        set tb [lindex $times $k+1]
+        set start [expr {max($ta, $t1)}]
+        set stop [expr {min($tb, $t2)}]
+        set intervals {}
+        foreach excess $excesses {
+            set a [lindex $excess $k]
+            set b [lindex $excess $k+1]
+            if {$a <= 0 && $b <= 0} {
+                continue
+            }
+            lassign [positive_part $a $b] from to
+            set from [expr {max($start, $ta + $from * ($tb - $ta))}]
+            set to [expr {min($stop, $ta + $to * ($tb - $ta))}]
+            if {$to > $from} {
+                lappend intervals [list $from $to]
+            }
+        }
+        set total [expr {$total + [union_length $intervals]}]
+    }
+    return $total
+}
+
+# Time above the die's supply per switching cycle for each kind of pair, in seconds
+# The cycles are the rising LX edges through half the supply within [t1, t2]. Returns
+# a dict of drain_source, gate_source, gate_drain and edges.
+proc measure::stress_above {columns t1 t2} {
+    variable number_pattern
+    variable stress_pairs
+    set names [lsort -unique [concat time pvdd pgnd lx {*}[join [dict values $stress_pairs]]]]
+    foreach name $names {
+        if {![dict exists $columns $name]} {
+            error "stress_above needs column $name"
+        }
+        set column [dict get $columns $name]
+        if {[llength $column] != [llength [dict get $columns time]]} {
+            error "column $name has [llength $column] values, time has [llength [dict get $columns time]]"
+        }
+        foreach value $column {
+            if {![regexp $number_pattern $value]} {
+                error "column $name has a non-numeric value '$value'"
+            }
+        }
+    }
+
+    set times [dict get $columns time]
+    check_window $times $t1 $t2
+    set above_middle [lmap lx [dict get $columns lx] high [dict get $columns pvdd] low [dict get $columns pgnd] {
+        expr {$lx - 0.5 * ($high + $low)}
+    }]
+    set edges [llength [rising_edges $times $above_middle 0.0 $t1 $t2]]
+    if {$edges == 0} {
+        return -code error -errorcode {MEASURE NO_EDGE} "no rising LX edge between $t1 s and $t2 s"
+    }
+
+    set result [dict create edges $edges]
+    dict for {kind pairs} $stress_pairs {
+        dict set result $kind [expr {[time_above_supply $columns $pairs $t1 $t2] / $edges}]
+    }
+    return $result
 }
 
 # EDGE COUNTER
