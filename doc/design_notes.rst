@@ -331,6 +331,48 @@ Bench time-outs on a loaded machine
    With other simulations running beside a whole sign-off run, three of the four switching runs passed their 15-minute time-out and the switching rows gave no value.
    The tracking and switching time-outs are now 40 minutes and those of loop, comp_delay and power 20 minutes.
 
+Loss budget on the sine
+   The tracking bench prints where the drawn power goes over its 5 to 9 us window, from the ids of the output pair and the switches, the clamps' main-path current, the VDD pin current and the node voltages, with the rest taken by difference (tracking bench, schematic power stage and amplifier, extracted core).
+   Before the efficiency work, at tt, 88.94 mW was drawn and 57.37 mW reached the load (64.50%). Of the 31.57 mW lost, the output pair took 22.98 mW (11.69 sourcing and 11.29 sinking), the rest of VDD and VDD_LV 4.98 mW (1.51 mA), clamp leakage 1.72 mW, the switches 1.00 mW, the coil 0.32 mW, and gate drive, LX charge and bond wires 0.58 mW.
+   At fast (63.80%) the 32.62 mW lost split into 24.87 mW in the output pair, 5.35 mW quiescent, 0.56 mW leakage, 0.81 mW in the switches, 0.37 mW in the coil and 0.67 mW of rest.
+   At tt, 3.6 V, 85 C (crossed corner hot_high, 55.15%) the 46.68 mW lost split into 28.55 mW in the output pair, 6.52 mW quiescent, 9.39 mW leakage, 1.22 mW in the switches, 0.36 mW in the coil and 0.65 mW of rest.
+   The load swing alone, carried class B beside an ideal buck, costs 10.43 mW at tt (11.99 at fast, 11.97 at hot_high). The ripple and the coil's lag added 10.52 mW (9.94, 13.71), and the current through both devices 2.03 mW (2.94, 2.87).
+   While the buck runs, the current through both devices averages 0.61 mA at tt, and the pair reaches its class-AB idle only at the crossovers (1.7 mA at 0.97 V and 2.7 mA at 2.24 V at tt).
+   Forward conduction of the clamps in the dead time stays at or below 0.003 mW.
+   After the first attempt, at tt, 85.86 mW was drawn and 28.48 mW lost: 19.90 mW in the output pair (10.42 swing, 7.20 ripple and lag, 2.28 through both devices), 4.93 mW quiescent, 1.71 mW leakage, 1.07 mW in the switches, 0.33 mW in the coil and 0.54 mW of rest (tracking bench, extracted core, before the power-stage changes, which moved the efficiency by less than 0.01 points).
+   At hot_high the output pair's ripple and lag fell from 13.71 to 9.49 mW and the efficiency rose from 55.15 to 57.24%, while the 9.31 mW of leakage stayed (make crossed, final design).
+
+Direction of ids in reverse conduction
+   The first loss split read the nMOS switch at -0.34 mW at tt (tracking bench, schematic power stage, extracted core), because the PSP model reports ids as positive from the terminal at the higher potential, also while the nMOS switch conducts from PGND up to LX.
+   The split takes |VDS| times ids for every MOS, which gives 0.34 mW for that switch and 1.00 mW for both.
+   ngspice reports the current of a resistor inside an instance with m for all m copies (0.525 mA through the 40 clamp copies at 3.3 V reverse, 27 C, checked against a series source), so rsmain's current is not multiplied again.
+
+Efficiency at every corner, first attempt: RS of 198 ohm
+   The ripple band at 1.6 V (49.1 mA at tt, switching bench) was wider than the 32 mA load swing of the sine, and the output pair's ripple loss was the largest line of the budget that a design change can reach.
+   The window cannot carry a cut, because it already reaches 9.96 mV at slow_cold over the samples, and the threshold-to-LX delay barely follows the sense ramp.
+   RS rose from 160 to 198 ohm (each rppd half 2 um by 2.8 um instead of 2.2 um, redrawn).
+   With the power stage unchanged, the tracking bench then gave 66.83, 67.31, 75.05 and 66.03% at tt, slow, slow_cold and fast, against 64.50, 65.98, 72.44 and 63.80% before (extracted core), and the output pair's ripple loss at tt fell from 10.52 to 7.20 mW.
+   The switching bench at fast_slow_passives (ff, 3.6 V, -40 C, wcs passives), which sets the top of the frequency range, gave 2.71 MHz with 32.8 mA of ripple (extracted core, no samples). At tt the ripple is 41.3 mA and the frequency 1.99 MHz.
+   A larger RS is held back by the sense_gain bound (comparator section), not by the frequency.
+
+Efficiency at every corner, second attempt: fewer clamp cells
+   The clamp facing the other rail leaks 1.72 mW at tt and 9.39 mW at hot_high (tracking bench's split), and fewer cells were tried against the stress rows.
+   3000 cells a clamp gave 4.0015 V and 2000 gave 4.078 V on the power bench at slow_cold_high against the 4.0 V row, so both clamps stay at 4000 cells (power stage section).
+   Half the leakage gone would give about 60.0% at hot_high (57.24% with 9.31 mW of leakage, tracking bench, make crossed, extracted core), still short of 65%, and it would need the gate hold described in the power stage section.
+
+Switch stress above the supply is dead-time conduction
+   LX falls more than 0.1 V below PGND for about 2.8 ns before a rising edge on the tracking bench at fast and 4.4 ns before every rising edge at slow_cold_high, while the low clamp carries the coil current (schematic power stage, extracted core).
+   Only PVDD to LX (VDS of the pMOS switch) and pgate to LX (its VGD) exceed the die's supply by more than 0.1 V for any real time: 1.86 and 1.61 ns a cycle on the tracking bench at fast, 4.41 and 4.01 ns at slow_cold_high, and 2.85 and 2.48 ns on the switching bench at fast. VGS never does.
+   The largest VGD is 3.98 V on the tracking bench at slow_cold_high, 0.68 V over the 3.3 V oxide rating, and VDS reaches 3.98 V there, 1.3 V under BVDSS.
+   Over the crossed corners the longest is 4.79 ns a cycle of VDS and 4.05 ns of VGD at slow_fast_passives (make crossed).
+   A 0.25 ns largest step moved the tracking figures at fast by under 0.003 ns (scratch copy of the deck).
+
+Co-simulated counter over coils and corners
+   The switching bench with the counter in Icarus ran with 6.8 and 15 uH at tt and with 10 uH at the four locked and five crossed corners (make coils, extracted core), and no run was voided.
+   COUNT equalled the rising LX edges of its window in every run.
+   On the design before the efficiency work a scratch copy of the 6.8 uH run at tt with the counter's output delay back at 1 ns did not void either, and it gave the same figures with three more time points, so the void needs a rare step pattern.
+   d_cosim cuts a step back only when a counter output lies more than its output delay before the step's end (ngspice's cfunc.mod of d_cosim), so with 5 ns against the 2 ns step limit no step is cut, and tests/cosim_deck.test keeps the delay above the deck's step limit.
+
 Edge counter
 ------------
 

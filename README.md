@@ -87,8 +87,10 @@ Each supply and ground pin is simulated behind 1 nH and 50 mohm of bond wire.
 
 ## Absolute ratings
 
-The kit's process specification (sections 2.4 and 2.5) rates the HV MOS at VGS of 3.3 V at most, for L of at least 0.6 um (nMOS) and 0.5 um (pMOS), and gives a drain-source breakdown of at least 5.3 V.
-The specification's supply reaches 3.6 V, so every device of leotrack must already carry 3.6 V, 0.3 V above that VGS rating.
+The kit's process specification (sections 2.4 and 2.5) gives the HV MOS two kinds of rating.
+VGS of at most 3.3 V at 27 C, for L of at least 0.6 um (nMOS) and 0.5 um (pMOS), is an oxide rating, and it bounds VGS and VGD.
+A drain-source breakdown of at least 5.3 V (BVDSS) is a junction rating, and it bounds VDS.
+The specification's supply reaches 3.6 V, so every gate of leotrack that swings from rail to rail carries the full supply, 0.3 V above the oxide rating, for its whole on or off time.
 The switches and their last drivers are drawn at the rated lengths.
 
 | Rating | Value | Held by |
@@ -99,8 +101,21 @@ The switches and their last drivers are drawn at the rated lengths.
 | LX against PVDD and PGND | -0.4 V to PVDD + 0.4 V | Schottky clamps, within the row above |
 | Analog VSS against the board ground | 10 mV peak | rows `vss_bounce_tracking`, `vss_bounce_switching` |
 
-The 4.0 V rating is the 3.6 V supply plus one clamp drop for the nanoseconds of dead time, and it stays 1.3 V below the kit's minimum drain-source breakdown.
-The stress figure covers the switches and their drivers. The other blocks run between VDD and VSS and their devices are not measured for stress.
+The 4.0 V rating is the 3.6 V supply plus one clamp drop for the nanoseconds of dead time.
+The stress figures cover the switches and their drivers. The other blocks run between VDD and VSS and their devices are not measured for stress.
+The table below gives each kind against its own rating, as the largest value over the locked and crossed corners, and the time in each switching cycle that a pair of that kind spends more than 0.1 V above the die's own PVDD - PGND (`stress_*_above_ns`, averaged over the rising LX edges of the bench's window).
+
+| Kind | Rating | Largest | Where | Time above the die's supply |
+|---|---|---|---|---|
+| VDS | 5.3 V, junction (BVDSS) | 3.984 V | power bench, slow_cold_high | up to 4.79 ns a cycle (tracking bench, slow_fast_passives) |
+| VGS | 3.3 V, oxide | 3.750 V | power bench, slow_cold_high | none |
+| VGD | 3.3 V, oxide | 3.984 V | power bench, slow_cold_high | up to 4.05 ns a cycle (tracking bench, slow_fast_passives) |
+
+VDS stays at least 1.3 V below breakdown.
+VGS never rises above the die's supply, and its largest value is the supply plus the PVDD - PGND bounce on a gate held at a rail.
+VDS and VGD pass the supply only while LX waits on the low clamp in the dead time before a rising edge (PVDD to LX and pgate to LX, up to 0.37 V beyond the rail).
+At 3.6 V every VGS and VGD exceeds the 3.3 V oxide rating for the whole time that its gate is at a rail, which the specification's supply range makes unavoidable for a rail-to-rail gate.
+The largest values and times come from `make crossed` (`doc/crossed_corners.rst`), and the datasheet gives them at the locked corners.
 
 ## Blocks
 
@@ -286,13 +301,35 @@ It installs Tcl, tcllib and make from Debian and needs gnuplot only for `make pl
 
 ## Crossed corners
 
-Beyond the four locked corners, `make crossed` runs offset, loop, hysteresis, power, startup and the drawn core's sense bench at fast_hot_low (ff, 3.0 V, 85 C), slow_fast_passives (ss with bcs resistors and capacitors, 3.0 V, 85 C) and fast_slow_passives (ff with wcs, 3.6 V, -40 C), through `corners/crossed.toml` and `corners/crossed_core.toml`.
+Beyond the four locked corners, `make crossed` runs offset, loop, hysteresis, power, startup, tracking, switching and the drawn core's sense bench at five crossings of the specification's ranges, through `corners/crossed.toml` and `corners/crossed_core.toml`.
 Slow and cold is a locked corner already.
-Every figure of the last such run, failures too, is in `doc/crossed_corners.rst`.
-Every bench ran at the three crossings, and every row that those benches hold is met except one.
-At slow_fast_passives the bias settles in its normal state but ends at 30.9 uA, outside the start-up bench's band of 20 uA +-50%, so settle_us prints 1000.
-That case is listed in `signoff/pending` and is not mended yet.
-The whole-modulator benches (tracking, switching) were not run at the crossings.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| fast_hot_low | ff | 3.0 V | 85 C | bcs |
+| slow_fast_passives | ss | 3.0 V | 85 C | bcs |
+| fast_slow_passives | ff | 3.6 V | -40 C | wcs |
+| hot_high | tt | 3.6 V | 85 C | typical |
+| slow_cold_high | ss | 3.6 V | -40 C | wcs |
+
+Every figure of the last such run, failures too, is in `doc/crossed_corners.rst`, with the command that made it.
+The rows that those benches hold are met at every crossing, with two exceptions.
+At slow_fast_passives the bias settles in its normal state but ends at 30.9 uA, outside the start-up bench's band of 20 uA +-50%, so settle_us prints 1000. That case is listed in `signoff/pending` and is not mended yet.
+At hot_high the efficiency is 57.24%, below the 60% that the specification asks at tt alone, because the clamp facing the other rail leaks 9.31 mW there.
+
+| Corner | Efficiency | Clamp leakage | Tracking error | Switching frequency | Stress (tracking, power) |
+|---|---|---|---|---|---|
+| fast_hot_low | 64.77% | 2.91 mW | 7.17 mV | 1.43 MHz | 3.228, 3.281 V |
+| slow_fast_passives | 64.54% | 2.85 mW | 6.48 mV | 1.39 MHz | 3.333, 3.352 V |
+| fast_slow_passives | 70.17% | 0.57 mW | 9.09 mV | 2.71 MHz | 3.962, 3.967 V |
+| hot_high | 57.24% | 9.31 mW | 2.84 mV | 1.88 MHz | 3.832, 3.859 V |
+| slow_cold_high | 69.40% | 0.56 mW | 11.27 mV | 2.58 MHz | 3.978, 3.984 V |
+
+fast_slow_passives sets the top of the switching frequency range (2.71 MHz against 3.5).
+Halving the clamp leakage would lift hot_high to about 60%, but 2000 cells a clamp put the power bench at 4.078 V at slow_cold_high, beyond the 4.0 V row, so the clamps keep 4000 cells (design notes).
+
+`make coils` runs the switching bench with its co-simulated counter with 6.8 and 15 uH at tt and with 10 uH at every locked and crossed corner, and writes `doc/coil_sweep.rst`.
+No run was voided, and the counter's count equals the rising LX edges of its window in every run.
 
 ## Repository
 
