@@ -38,11 +38,11 @@ Csw_lv sw_lv 0 5f
 .control
 set num_threads=1
 save v(sp) v(sn) v(sw) v(vdd)
-* The 5 ns step limit and the tight absolute tolerances are needed: the trip is
+* The 4 ns step limit and the tight absolute tolerances are needed: the trip is
 * decided by nanoamps on small nodes, and with the defaults the solver could not
 * recover at the snap of the hysteresis feedback in some samples.
 option abstol=1e-13 vntol=1e-7
-tran 20n 26u 0 5n
+tran 20n 26u 0 4n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let vdiff = v(sp) - v(sn)
 

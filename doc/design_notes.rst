@@ -293,6 +293,11 @@ Coil current at the start of the delay bench
    The static window stays at 12.81, 14.69, 10.36 and 10.91 mV, and il_at_rise_min_ma at 103.7, 67.3, 77.4 and 131.8 mA.
    The inductor current at the four measured edges lies between 67 and 257 mA at every corner and moved by less than 0.02 mA.
 
+Timestep too small in three hysteresis samples
+   With the bench's source resistors at the 200 ohm of the new RS, three of the 120 hysteresis samples at fast (7, 28 and 29) stopped with "timestep too small" at the bias node ns2 during the triangle (clean-clone CI run of c2f7715, extracted core), so the hysteresis and window_spread rows had no value there.
+   The same samples finish with the step limit at 4 instead of 5 ns (10.88, 10.67 and 10.57 mV), and six other samples at four corners moved by at most 0.5 uV with it.
+   A tighter relative tolerance (5e-5) also carried them through, and so did the old 170 ohm source resistors.
+
 Sense gain bounds for a larger RS
    The sense_gain row holds the replica's copy ratio r to what keeps f = Vout (VDD - Vout) / (VDD L dI), with dI = 500 h / (RS r) + VDD td / L, within 0.7 to 3.5 MHz, and it was derived for 160 ohm with the specification's window of 8 to 18 mV and a delay of 20 to 60 ns.
    For the 198 ohm of RS the same equations with that window allow r only up to 1.108, while the samples reach 1.197 (sense bench, fast, sinking, 30 samples, extracted core).
