@@ -12,7 +12,10 @@ Vdd vdd 0 pwl 0 0 1u {vdd}
 Vddlv vddlv 0 pwl 0 0 1u {vdd_lv}
 
 * SENSE INPUTS
-* Thevenin sources behind the 200 ohm sense resistors. The triangle runs at
+* Thevenin sources behind 170 ohm, not the 198 ohm of RS: with 200 ohm sources the
+* solver stopped at the start-up node ns2 of the bias in 3 of 120 samples at either
+* step limit, and the trip is static, so the source resistance moves the window by
+* microvolts. The triangle runs at
 * 1 mV/us from 1.5 to 10.5 mV of either sign, where the trips lie, so the comparator's
 * delay moves each threshold by about 0.05 mV, and at 10 mV/us elsewhere.
 Vcm cm 0 10m
@@ -20,8 +23,8 @@ Vin in 0 pwl 0 -12m 4u -12m 5.35u 1.5m 14.35u 10.5m 14.5u 12m 15.85u -1.5m 24.85
 + 25u -12m 26u -12m
 Bp sp_src 0 v = v(cm) + v(in) / 2
 Bn sn_src 0 v = v(cm) - v(in) / 2
-Xrsp sp_src sp 0 rppd w=4u l=2.8u b=0
-Xrsn sn_src sn 0 rppd w=4u l=2.8u b=0
+Xrsp sp_src sp 0 rppd w=4u l=2.2u b=0
+Xrsn sn_src sn 0 rppd w=4u l=2.2u b=0
 Xcw_sp sp 0 cparasitic c=100f
 Xcw_sn sn 0 cparasitic c=100f
 
@@ -38,11 +41,11 @@ Csw_lv sw_lv 0 5f
 .control
 set num_threads=1
 save v(sp) v(sn) v(sw) v(vdd)
-* The 4 ns step limit and the tight absolute tolerances are needed: the trip is
+* The 5 ns step limit and the tight absolute tolerances are needed: the trip is
 * decided by nanoamps on small nodes, and with the defaults the solver could not
 * recover at the snap of the hysteresis feedback in some samples.
 option abstol=1e-13 vntol=1e-7
-tran 20n 26u 0 4n
+tran 20n 26u 0 5n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let vdiff = v(sp) - v(sn)
 

@@ -294,9 +294,10 @@ Coil current at the start of the delay bench
    The inductor current at the four measured edges lies between 67 and 257 mA at every corner and moved by less than 0.02 mA.
 
 Timestep too small in three hysteresis samples
-   With the bench's source resistors at the 200 ohm of the new RS, three of the 120 hysteresis samples at fast (7, 28 and 29) stopped with "timestep too small" at the bias node ns2 during the triangle (clean-clone CI run of c2f7715, extracted core), so the hysteresis and window_spread rows had no value there.
-   The same samples finish with the step limit at 4 instead of 5 ns (10.88, 10.67 and 10.57 mV), and six other samples at four corners moved by at most 0.5 uV with it.
-   A tighter relative tolerance (5e-5) also carried them through, and so did the old 170 ohm source resistors.
+   With the bench's source resistors at the 200 ohm of the new RS, three of the 120 hysteresis samples at fast (7, 28 and 29) stopped with "timestep too small" at ns2, a node inside the bias's start-up pull-up stack, during the triangle (clean-clone CI run of c2f7715, extracted core), so the hysteresis and window_spread rows had no value there.
+   A 4 ns step limit carried those three through (10.88, 10.67 and 10.57 mV), but in the next clean-clone CI run (7b2189c) three others stopped at the same node instead (tt samples 1 and 16, fast sample 27).
+   The bench's sources are back at 170 ohm with the 5 ns step, the netlist with which every CI run before the RS change finished all 120 samples. The trip is static, and at slow_cold sample 10 the window read 9.96443 mV with 200 ohm against 9.95849 mV with 170 ohm.
+   The stops come from the tight absolute tolerances on a node that carries a fraction of a microamp, not from the comparator, and they were not pursued further.
 
 Sense gain bounds for a larger RS
    The sense_gain row holds the replica's copy ratio r to what keeps f = Vout (VDD - Vout) / (VDD L dI), with dI = 500 h / (RS r) + VDD td / L, within 0.7 to 3.5 MHz, and it was derived for 160 ohm with the specification's window of 8 to 18 mV and a delay of 20 to 60 ns.
@@ -369,7 +370,7 @@ Switch stress above the supply is dead-time conduction
    LX falls more than 0.1 V below PGND for about 2.8 ns before a rising edge on the tracking bench at fast and 4.4 ns before every rising edge at slow_cold_high, while the low clamp carries the coil current (schematic power stage, extracted core).
    Only PVDD to LX (VDS of the pMOS switch) and pgate to LX (its VGD) exceed the die's supply by more than 0.1 V for any real time: 1.86 and 1.61 ns a cycle on the tracking bench at fast, 4.41 and 4.01 ns at slow_cold_high, and 2.85 and 2.48 ns on the switching bench at fast. VGS never does.
    The largest VGD is 3.98 V on the tracking bench at slow_cold_high, 0.68 V over the 3.3 V oxide rating, and VDS reaches 3.98 V there, 1.3 V under BVDSS.
-   Over the crossed corners the longest is 4.79 ns a cycle of VDS and 4.05 ns of VGD at slow_fast_passives (make crossed).
+   The longest are 5.96 ns a cycle of VDS and 5.23 ns of VGD on the switching bench at slow (clean-clone CI run of c2f7715), where the dead time is longest, and 4.79 and 4.05 ns on the tracking bench at slow_fast_passives (make crossed).
    A 0.25 ns largest step moved the tracking figures at fast by under 0.003 ns (scratch copy of the deck).
 
 Co-simulated counter over coils and corners
