@@ -603,3 +603,10 @@ CI over 30 minutes with the booster in both directions and the ramp fit
    The clean-clone CI of 8af0740, which adds only documents to 97aa04e, gave the same figures in every row in 34.2 minutes and 242 CPU-minutes, so the run time varies by about 10% between runs on this machine.
    Against the run of 154130f (205 CPU-minutes) the booster bench costs about 8 CPU-minutes more (eight runs of 1.5 to 1.7 minutes instead of four) and the ramps deck with the model's ramp runs about 1.5 CPU-minutes at each corner in each of the two benches that characterise.
    The largest users are still the model bench (the transistors on the 5 MHz envelope and the characterisation, 9 to 11 minutes of wall time a corner), the 120 hysteresis samples, the four switching runs and the agreement bench.
+
+CI time with the loss split, the ratings times and the window floor
+   The clean-clone CI run of c2f7715 took 31.4 minutes on 8 cores and 218.6 CPU-minutes (user and system time of the whole run), with SIGNOFF FAIL on the models configuration because three hysteresis samples gave no value (comparator section).
+   The run of 7b2189c, with the hysteresis step at 4 ns, took 40.3 minutes and 282.6 CPU-minutes and failed the same way at three other samples. How much of its extra time the shorter step took was not separated.
+   The run of 2fa2126, with the hysteresis bench back on its 170 ohm sources, gave SIGNOFF PASS on both configurations in 37.0 minutes and 262.2 CPU-minutes, against 31.2 minutes and 221 CPU-minutes for 97aa04e before this work.
+   The run of c2f7715 had the same benches and took 218.6 CPU-minutes, so the time varies by about a fifth between runs on this machine.
+   The 30-minute aim is missed by 7.0 minutes and the 180 CPU-minute aim by 82. The model bench, the 120 hysteresis samples, the four switching runs and the agreement bench are still the largest users, and this work added no bench to CI.
