@@ -306,6 +306,14 @@ Sense gain bounds for a larger RS
    The upper bound is taken and the lower stays at 0.63, so both bounds are the same or tighter.
    The delay rows' ramps scale with RS, from 0.04 and 0.015 to 0.05 and 0.0186 mV/ns, and the delay hardly moved with them (33.84 against 34.21 ns at tt, comp_delay bench, extracted core).
 
+Sense fault after the RS change
+   The planted sense fault halved RS (resistor halves at half their length), and with 198 ohm that left 99 ohm, where the model's efficiency at tt read 60.69% against the 60% row (agreement bench, extracted core with the fault), so the fault was no longer caught.
+   The slip is now a dropped digit (0.8 um instead of 2.8 um, 69 ohm), and the model then reads 54.02% at tt (agreement bench with the fault), so the row fails again.
+
+Window floor row too tight at the crossed corners
+   The first window_spread row also had a ceiling of 16 mV, but make crossed gave 16.22 mV at slow_fast_passives (hysteresis bench, extracted core).
+   The ceiling feeds only the lower sense_gain bound, which stays at 0.63 with the specification's 18 mV as well (0.512 derived), so the row now holds the floor alone.
+
 Whole modulator
 ---------------
 
