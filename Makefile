@@ -3,7 +3,11 @@ CONFIG := signoff/leotrack.toml
 CORE_CONFIG := signoff/leotrack_core.toml
 CONFIGS := $(CONFIG) $(CORE_CONFIG)
 BENCHES := tracking switching slew booster quiescent hysteresis offset loop comp_delay power model agreement
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed bond-pad code to one fixed name in the
+# temporary folder and deletes it once imported, so two KLayout runs at once (the planted
+# faults build side by side) can lose the file. Each run gets a temporary folder of its own.
+KLAYOUT = tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT_END = ; status=$$?; rm -rf "$$tmp"; exit $$status
 
 # CROSSED CORNERS
 # Each block's shortest bench and the whole modulator once at the crossings beyond the
@@ -31,10 +35,10 @@ flow:
 	tclsh flow/run.tcl
 
 layout:
-	$(KLAYOUT) -r layout/core.py
+	$(KLAYOUT) -r layout/core.py $(KLAYOUT_END)
 
 layout-png: layout
-	$(KLAYOUT) -r layout/core_png.py
+	$(KLAYOUT) -r layout/core_png.py $(KLAYOUT_END)
 
 # The model and agreement benches compile their own copy in each run folder.
 osdi:
