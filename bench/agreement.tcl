@@ -32,7 +32,7 @@ proc rate_difference {model transistors} {
 
 proc model_figures {folder} {
     set root $characterise::root
-    set parameters [characterise::blocks $folder]
+    set parameters [characterise::shared_blocks $folder]
     set osdi [characterise::compile_model [file join $folder model]]
 
     characterise::run_model [file join $root bench model sine.spice] \

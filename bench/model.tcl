@@ -93,7 +93,7 @@ proc envelope_gap {transistors model} {
 
 # MODEL RUNS
 proc model_figures {folder five_folder} {
-    set parameters [characterise::blocks $folder]
+    set parameters [characterise::shared_blocks $folder]
     characterise::print_parameters $parameters
     set osdi [characterise::compile_model [file join $folder model]]
 

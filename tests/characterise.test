@@ -769,4 +769,132 @@ test card-2 {a missing parameter fails} -body {
     characterise::model_card {gain 2}
 } -returnCodes error -match glob -result {*}
 
+# SHARED CHARACTERISATION
+# A stand-in for the characterisation counts its calls, so the tests see which bench
+# ran it. The run folders mimic SPEC/BENCH/CORNER.
+proc shared_setup {} {
+    set base [file join $::root build tests characterise shared_[clock microseconds]]
+    set ::shared_base $base
+    foreach bench {model agreement} {
+        file mkdir [file join $base spec $bench tt]
+    }
+    set header [file join $base header.spice]
+    set netlist [file join $base cells.spice]
+    set channel [open $header w]; puts $channel "* tt\n.temp 27\n.param vdd=3.3"; close $channel
+    set channel [open $netlist w]; puts $channel "* The cells of bench model\n.subckt a x\n.ends"; close $channel
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set ::env(SIGNOFF_CORNER) tt
+    set ::shared_calls 0
+    return $base
+}
+
+proc shared_restore {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        unset -nocomplain ::env($name)
+    }
+    catch {rename characterise::blocks {}}
+    rename characterise::blocks_real characterise::blocks
+    file delete -force $::shared_base
+    set characterise::poll_ms 5000
+    set characterise::poll_count 480
+}
+
+proc shared_stub {body} {
+    rename characterise::blocks characterise::blocks_real
+    proc characterise::blocks {folder} $body
+    set characterise::poll_ms 1
+    set characterise::poll_count 5
+}
+
+test shared-1 {the second bench reads the first bench's parameters without characterising} -setup {
+    set base [shared_setup]
+    shared_stub {incr ::shared_calls; return [dict create window 0.0128 ramp_lags {{2.5e6 1e-8} {5e6 2e-8}}]}
+} -body {
+    set first [characterise::shared_blocks [file join $base spec model tt]]
+    set second [characterise::shared_blocks [file join $base spec agreement tt]]
+    list $::shared_calls [expr {$first eq $second}] [dict get $second window] \
+        [lindex [dict get $second ramp_lags] 1 1]
+} -cleanup {
+    shared_restore
+} -output {*} -match glob -result {1 1 0.0128 2e-8}
+
+test shared-2 {a netlist that differs beyond its comment lines is characterised again} -setup {
+    set base [shared_setup]
+    shared_stub {incr ::shared_calls; return [dict create window $::shared_calls]}
+} -body {
+    set first [characterise::shared_blocks [file join $base spec model tt]]
+    set channel [open $::env(SIGNOFF_NETLIST) w]
+    puts $channel "* The cells of bench agreement\n.subckt a x\n.ends"
+    close $channel
+    set same [characterise::shared_blocks [file join $base spec agreement tt]]
+    set channel [open $::env(SIGNOFF_NETLIST) w]
+    puts $channel "* The cells of bench agreement\n.subckt a y\n.ends"
+    close $channel
+    set other [characterise::shared_blocks [file join $base spec agreement tt]]
+    list $::shared_calls [dict get $first window] [dict get $same window] [dict get $other window]
+} -cleanup {
+    shared_restore
+} -output {*} -match glob -result {2 1 1 2}
+
+test shared-3 {another corner is characterised again} -setup {
+    set base [shared_setup]
+    shared_stub {incr ::shared_calls; return [dict create window $::shared_calls]}
+} -body {
+    characterise::shared_blocks [file join $base spec model tt]
+    set ::env(SIGNOFF_CORNER) fast
+    characterise::shared_blocks [file join $base spec agreement tt]
+    set ::shared_calls
+} -cleanup {
+    shared_restore
+} -output {*} -match glob -result 2
+
+test shared-4 {a failed characterisation fails the bench that reads it too} -setup {
+    set base [shared_setup]
+    shared_stub {incr ::shared_calls; error "comparator: window 0 mV"}
+} -body {
+    catch {characterise::shared_blocks [file join $base spec model tt]} first
+    catch {characterise::shared_blocks [file join $base spec agreement tt]} second
+    list $::shared_calls $first $second
+} -cleanup {
+    shared_restore
+} -output {*} -match glob -result {1 {comparator: window 0 mV} {*failed: comparator: window 0 mV}}
+
+test shared-5 {a claim whose process has ended without parameters fails} -setup {
+    set base [shared_setup]
+    shared_stub {incr ::shared_calls; return {window 1}}
+} -body {
+    set shared [file join $base spec characterisation [characterise::shared_key]]
+    file mkdir $shared
+    set channel [open [file join $shared claim] w]; puts $channel 999999999; close $channel
+    list [catch {characterise::shared_blocks [file join $base spec agreement tt]} message] \
+        $::shared_calls $message
+} -cleanup {
+    shared_restore
+} -match glob -result {1 0 {*process 999999999 ended without parameters}}
+
+test shared-6 {a live claim that never leaves parameters fails after its count of looks} -setup {
+    set base [shared_setup]
+    shared_stub {incr ::shared_calls; return {window 1}}
+} -body {
+    set shared [file join $base spec characterisation [characterise::shared_key]]
+    file mkdir $shared
+    set channel [open [file join $shared claim] w]; puts $channel [pid]; close $channel
+    list [catch {characterise::shared_blocks [file join $base spec agreement tt]} message] \
+        $::shared_calls $message
+} -cleanup {
+    shared_restore
+} -match glob -result {1 0 {*no parameters after 5 looks}}
+
+test shared-7 {a missing netlist fails} -setup {
+    set base [shared_setup]
+    shared_stub {incr ::shared_calls; return {window 1}}
+} -body {
+    set ::env(SIGNOFF_NETLIST) [file join $base none.spice]
+    list [catch {characterise::shared_blocks [file join $base spec model tt]} message] \
+        $::shared_calls $message
+} -cleanup {
+    shared_restore
+} -match glob -result {1 0 {cannot read *none.spice}}
+
 cleanupTests

@@ -831,6 +831,102 @@ proc characterise::blocks {folder} {
     return [slope_parameters [file join $folder ramps_fit] $parameters $lags $plan]
 }
 
+# SHARED CHARACTERISATION
+# The model and agreement benches characterise the same cells at the same corner. The
+# first of them to ask runs the characterisation in a folder beside both benches' own
+# and leaves its parameters there, and the other reads them, so a sign-off run
+# characterises each corner once. The folder is named by a digest of the run's header
+# and netlists, less their comment lines, of the corner's settings, and of the decks and
+# scripts that characterise, so no run reads parameters of another circuit or corner.
+namespace eval characterise {
+    variable poll_ms 5000
+    variable poll_count 480             ;# 40 minutes, the benches' own time-out
+}
+
+proc characterise::read_text {path} {
+    if {![file readable $path]} {
+        return -code error "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc characterise::shared_key {} {
+    variable root
+    package require sha256
+    set text {}
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {[info exists ::env($name)] && $::env($name) ne ""} {
+            foreach line [split [read_text $::env($name)] \n] {
+                if {![string match {\**} [string trimleft $line]]} {
+                    append text $line \n
+                }
+            }
+        }
+    }
+    foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_SEED} {
+        if {[info exists ::env($name)]} {
+            append text "$name=$::env($name)\n"
+        }
+    }
+    set sources [lsort [glob -directory [file join $root bench model] *.spice]]
+    lappend sources [file join $root bench quiescent.spice] \
+        [file join $root bench lib characterise.tcl] [file join $root bench lib measure.tcl] \
+        [file join $root model leotrack.va]
+    foreach path $sources {
+        append text [read_text $path]
+    }
+    return [string range [sha2::sha256 -hex $text] 0 15]
+}
+
+# The folder is claimed by creating its claim file, which only one process can do, and
+# the claim holds that process's number. A waiting bench stops with an error when the
+# claimant has ended without leaving parameters, or after poll_count looks.
+proc characterise::shared_blocks {folder} {
+    variable poll_ms
+    variable poll_count
+    set shared [file join [file dirname [file dirname $folder]] characterisation [shared_key]]
+    file mkdir $shared
+    set claim [file join $shared claim]
+    set result [file join $shared parameters.tcl]
+    set failure [file join $shared error.txt]
+    if {![catch {open $claim {WRONLY CREAT EXCL}} channel]} {
+        puts $channel [pid]
+        close $channel
+        puts "characterisation run here, in $shared"
+        if {[catch {blocks $shared} parameters]} {
+            set channel [open $failure w]
+            puts -nonewline $channel $parameters
+            close $channel
+            return -code error $parameters
+        }
+        set channel [open $result.part w]
+        puts -nonewline $channel $parameters
+        close $channel
+        file rename -force $result.part $result
+        return $parameters
+    }
+    for {set look 0} {$look < $poll_count} {incr look} {
+        if {[file exists $result]} {
+            puts "characterisation read from $shared"
+            return [read_text $result]
+        }
+        if {[file exists $failure]} {
+            return -code error "characterisation in $shared failed: [read_text $failure]"
+        }
+        set claimant [string trim [read_text $claim]]
+        if {[string is integer -strict $claimant] && ![file exists /proc/$claimant]
+                && ![file exists $result]} {
+            return -code error "characterisation in $shared: its process $claimant ended\
+                without parameters"
+        }
+        after $poll_ms
+    }
+    return -code error "characterisation in $shared left no parameters after $poll_count looks"
+}
+
 # An AC table of wrdata, whose scale column is the frequency
 proc characterise::read_sweep {path names} {
     if {![file readable $path]} {

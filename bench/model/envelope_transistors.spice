@@ -43,6 +43,9 @@ Xcount sw_buf sw_lv vddlv_c vss_c sg13g2_buf_1
 
 .control
 set num_threads=1
+* An A device (the envelope's file source) makes ngspice lower trtol from 7 to 1 for the whole
+* circuit. xtrtol keeps the truncation-error control of the other transistor benches.
+set xtrtol=7
 save v(vout) v(vref_src)
 tran @STEP@ @STOP@ 0 @STEP@
 let vout = v(vout)
