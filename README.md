@@ -219,6 +219,7 @@ The flow builds in `build/flow` and took 3 to 4 minutes on this machine.
 
 In the switching bench, SW_LV drives an sg13g2_buf_1 as before, and the buffer's output is sliced at VDD_LV / 2 into ngspice's d_cosim, which runs the RTL in Icarus with WIN = 250 on a 50 MHz digital clock.
 The bench compiles the RTL into its run folder before the transient, so no compiled model is kept in the repository.
+Its XSPICE devices would make ngspice lower the truncation tolerance from 7 to 1 for the whole circuit, so the deck keeps the default with `set xtrtol=7`, as every other transistor bench runs (design notes, CI time).
 Reset is released at 2.51 us and the window closes at 7.51 us, inside the switching window.
 The post script rebuilds the window from the rise of DONE and counts the rising LX edges between its first clock edge and the clock edge two periods before its last, which is where the synchroniser places the counted edges.
 
@@ -270,9 +271,10 @@ The `model` bench characterises, prints every parameter as `param_*`, and runs t
 It also runs the model in the power deck's setup, with the window set for the deck's 2 MHz, and fails if the model's stage loss is more than 10% off the deck's.
 The 20-tone envelope (`bench/lib/envelope.tcl`) has tones at (k - 9.5) B / 19 for k = 0 to 19 with phases from a fixed linear congruential generator whose seed, 12, is the first that gives a peak-to-average power ratio within 0.05 dB of 7.5 dB (7.45 dB).
 Its magnitude is scaled to 0.4 + 0.8 |x| / max|x| volts, held at its mean for 2 us and run for three periods, and the error is taken over the last two after the best-fit delay (mean not removed).
-Beside the characterisation the bench runs the whole modulator on transistors (extracted core) on the same 5 MHz envelope, for the hold and two periods, and prints the transistors' error over both periods, the model's over the same span, and their gap.
+Beside the characterisation the bench runs the whole modulator on transistors (extracted core) on the same 5 MHz envelope, for the hold and two periods, with ngspice's default truncation tolerance kept beside the envelope's file source (`set xtrtol=7`), and prints the transistors' error over both periods, the model's over the same span, and their gap.
 Every envelope error is time-weighted, because the solver crowds the transistor samples at the LX edges.
-The `agreement` bench characterises again, runs the model and the transistors on the tracking bench's conditions, and prints both efficiencies and their gap.
+The `agreement` bench takes the same characterisation, runs the model and the transistors on the tracking bench's conditions, and prints both efficiencies and their gap.
+The two benches characterise once a corner: the first to start runs the decks in `spec/characterisation/` beside both benches' folders, in a folder named by a digest of the run's header and netlists (less their comments), the corner and the characterising decks and scripts, and the other reads its parameters (`tests/characterise.test`).
 It also counts the transistors' rising LX edges from 5 to 9 us of the sine and divides them by the 4 us window, which is how the model's mean rate over the same window counts the cycles whose switching energy it draws.
 The project row `switching_rate_agreement` holds the difference to 0.3 MHz, because a rate error df costs df e_switch of supply power, and 0.3 MHz at the largest e_switch (0.785 nJ, fast) is about a tenth of the 3-point efficiency agreement.
 No parameter is adjusted to the envelope or efficiency figures.
