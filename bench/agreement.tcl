@@ -55,20 +55,22 @@ proc main {} {
     set folder $::env(SIGNOFF_DIR)
     set root $characterise::root
 
-    # The transistor run starts first and runs beside the characterisation.
-    set tracking_job [characterise::start_deck [file join $root bench tracking.spice] \
-        [file join $folder tracking]]
+    # The transistor run starts first and runs beside the characterisation. It is the
+    # tracking bench's own run at this corner, made by whichever of the two benches asks
+    # first.
+    set tracking_job [characterise::shared_deck_start $folder tracking \
+        [file join $root bench tracking.spice]]
 
     # MODEL
     if {[catch {model_figures $folder} model]} {
-        catch {characterise::finish_deck $tracking_job {}}
+        catch {characterise::shared_deck_finish $tracking_job {}}
         return -code error $model
     }
 
     # TRANSISTORS
     # The tracking bench's own deck and efficiency measure
-    characterise::finish_deck $tracking_job {}
-    set table [file join $folder tracking tracking.dat]
+    characterise::shared_deck_finish $tracking_job {}
+    set table [file join [lindex $tracking_job 0] tracking.dat]
     set data [measure::read_data $table {vout vref il iload psupply}]
     set transistors [dict with data {
         measure::efficiency $time $vout $iload $psupply $il $::window_start $::window_stop \

@@ -864,27 +864,27 @@ test shared-5 {a claim whose process has ended without parameters fails} -setup 
     set base [shared_setup]
     shared_stub {incr ::shared_calls; return {window 1}}
 } -body {
-    set shared [file join $base spec characterisation [characterise::shared_key]]
+    set shared [file join $base spec shared characterisation [characterise::shared_key [characterise::characterisation_sources]]]
     file mkdir $shared
     set channel [open [file join $shared claim] w]; puts $channel 999999999; close $channel
     list [catch {characterise::shared_blocks [file join $base spec agreement tt]} message] \
         $::shared_calls $message
 } -cleanup {
     shared_restore
-} -match glob -result {1 0 {*process 999999999 ended without parameters}}
+} -match glob -result {1 0 {*process 999999999 ended without a result}}
 
 test shared-6 {a live claim that never leaves parameters fails after its count of looks} -setup {
     set base [shared_setup]
     shared_stub {incr ::shared_calls; return {window 1}}
 } -body {
-    set shared [file join $base spec characterisation [characterise::shared_key]]
+    set shared [file join $base spec shared characterisation [characterise::shared_key [characterise::characterisation_sources]]]
     file mkdir $shared
     set channel [open [file join $shared claim] w]; puts $channel [pid]; close $channel
     list [catch {characterise::shared_blocks [file join $base spec agreement tt]} message] \
         $::shared_calls $message
 } -cleanup {
     shared_restore
-} -match glob -result {1 0 {*no parameters after 5 looks}}
+} -match glob -result {1 0 {*no result after 5 looks}}
 
 test shared-7 {a missing netlist fails} -setup {
     set base [shared_setup]
@@ -896,5 +896,63 @@ test shared-7 {a missing netlist fails} -setup {
 } -cleanup {
     shared_restore
 } -match glob -result {1 0 {cannot read *none.spice}}
+
+# A two-resistor deck that prints one figure, run as a shared deck by two benches
+proc shared_deck {base text} {
+    set path [file join $base divider.spice]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+set divider_deck "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet vb = v(b)\necho \"vb = \$&vb\"\n.endc\n.end"
+
+test shared-8 {a shared deck runs once and both benches read its figures} -setup {
+    set base [shared_setup]
+    rename characterise::blocks characterise::blocks_real
+    set characterise::poll_ms 100
+    set characterise::poll_count 300
+} -body {
+    set deck [shared_deck $base $divider_deck]
+    set first [characterise::shared_deck_start [file join $base spec tracking tt] divider $deck]
+    set second [characterise::shared_deck_start [file join $base spec agreement tt] divider $deck]
+    set read [characterise::shared_deck_finish $second {vb}]
+    set made [characterise::shared_deck_finish $first {vb}]
+    list [expr {[lindex $first 1] ne ""}] [lindex $second 1] [expr {[lindex $first 0] eq [lindex $second 0]}] \
+        [format %.4f [dict get $read vb]] [format %.4f [dict get $made vb]] \
+        [llength [glob -directory [file join $base spec shared divider] *]]
+} -cleanup {
+    shared_restore
+} -output {*} -match glob -result {1 {} 1 0.7500 0.7500 1}
+
+test shared-9 {a shared deck that ngspice rejects fails both benches} -setup {
+    set base [shared_setup]
+    rename characterise::blocks characterise::blocks_real
+    set characterise::poll_ms 100
+    set characterise::poll_count 300
+} -body {
+    set deck [shared_deck $base "broken\nV1 a 0 1\nR1 a b nonsense_value\n.control\nop\n.endc\n.end"]
+    set first [characterise::shared_deck_start [file join $base spec tracking tt] broken $deck]
+    set second [characterise::shared_deck_start [file join $base spec agreement tt] broken $deck]
+    list [catch {characterise::shared_deck_finish $second {}} a] [catch {characterise::shared_deck_finish $first {}} b] \
+        [string match {ngspice failed on divider.spice: exit status 1*} $a] \
+        [string match {ngspice failed on divider.spice: exit status 1*} $b]
+} -cleanup {
+    shared_restore
+} -output {*} -match glob -result {1 1 1 1}
+
+test shared-10 {a shared deck that prints no required figure fails} -setup {
+    set base [shared_setup]
+    rename characterise::blocks characterise::blocks_real
+    set characterise::poll_ms 100
+    set characterise::poll_count 300
+} -body {
+    set deck [shared_deck $base $divider_deck]
+    set job [characterise::shared_deck_start [file join $base spec tracking tt] divider $deck]
+    list [catch {characterise::shared_deck_finish $job {va}} message] $message
+} -cleanup {
+    shared_restore
+} -output {*} -match glob -result {1 {divider.spice printed no va, see *run.log}}
 
 cleanupTests

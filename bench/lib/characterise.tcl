@@ -696,6 +696,11 @@ proc characterise::start_deck {template folder {extra_osdi {}} {substitutions {}
 proc characterise::finish_deck {job required} {
     lassign $job channel template folder
     set failed [catch {close $channel} message]
+    return [check_log $template $folder $failed $message $required]
+}
+
+# The figures of a finished deck's log, after its checks
+proc characterise::check_log {template folder failed message required} {
     set log [file join $folder run.log]
     if {![file readable $log]} {
         return -code error "ngspice left no log for [file tail $template]"
@@ -831,13 +836,17 @@ proc characterise::blocks {folder} {
     return [slope_parameters [file join $folder ramps_fit] $parameters $lags $plan]
 }
 
-# SHARED CHARACTERISATION
-# The model and agreement benches characterise the same cells at the same corner. The
-# first of them to ask runs the characterisation in a folder beside both benches' own
-# and leaves its parameters there, and the other reads them, so a sign-off run
-# characterises each corner once. The folder is named by a digest of the run's header
-# and netlists, less their comment lines, of the corner's settings, and of the decks and
-# scripts that characterise, so no run reads parameters of another circuit or corner.
+# SHARED RUNS
+# The model and agreement benches characterise the same cells at the same corner, and the
+# tracking and agreement benches run the same tracking deck. The first bench to ask for
+# such a run makes it in a folder beside the benches' own, spec/shared/KIND/KEY, and the
+# others read what it leaves there, so a sign-off run makes each once a corner. KEY is a
+# digest of the run's header and netlists, less their comment lines, of the corner's
+# settings and of the files that make the run, so no bench reads a run of another circuit
+# or corner. A folder is claimed by creating its claim file, which only one process can
+# do. The claim holds the number of the process that makes the run, and a waiting bench
+# stops with an error when that process has ended without a result, or after poll_count
+# looks.
 namespace eval characterise {
     variable poll_ms 5000
     variable poll_count 480             ;# 40 minutes, the benches' own time-out
@@ -853,8 +862,14 @@ proc characterise::read_text {path} {
     return $text
 }
 
-proc characterise::shared_key {} {
-    variable root
+proc characterise::write_text {path text} {
+    set channel [open $path.part w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.part $path
+}
+
+proc characterise::shared_key {sources} {
     package require sha256
     set text {}
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -871,60 +886,110 @@ proc characterise::shared_key {} {
             append text "$name=$::env($name)\n"
         }
     }
-    set sources [lsort [glob -directory [file join $root bench model] *.spice]]
-    lappend sources [file join $root bench quiescent.spice] \
-        [file join $root bench lib characterise.tcl] [file join $root bench lib measure.tcl] \
-        [file join $root model leotrack.va]
     foreach path $sources {
         append text [read_text $path]
     }
     return [string range [sha2::sha256 -hex $text] 0 15]
 }
 
-# The folder is claimed by creating its claim file, which only one process can do, and
-# the claim holds that process's number. A waiting bench stops with an error when the
-# claimant has ended without leaving parameters, or after poll_count looks.
-proc characterise::shared_blocks {folder} {
+# The shared folder of a run of KIND for the bench whose own folder is FOLDER. It returns
+# the folder and whether this process claimed it.
+proc characterise::shared_claim {folder kind sources} {
+    set shared [file join [file dirname [file dirname $folder]] shared $kind [shared_key $sources]]
+    file mkdir $shared
+    if {[catch {open [file join $shared claim] {WRONLY CREAT EXCL}} channel]} {
+        return [list $shared 0]
+    }
+    puts $channel [pid]
+    close $channel
+    return [list $shared 1]
+}
+
+# Waits until FILE appears in a shared folder, or its error.txt does.
+proc characterise::shared_wait {shared file kind} {
     variable poll_ms
     variable poll_count
-    set shared [file join [file dirname [file dirname $folder]] characterisation [shared_key]]
-    file mkdir $shared
     set claim [file join $shared claim]
-    set result [file join $shared parameters.tcl]
     set failure [file join $shared error.txt]
-    if {![catch {open $claim {WRONLY CREAT EXCL}} channel]} {
-        puts $channel [pid]
-        close $channel
-        puts "characterisation run here, in $shared"
-        if {[catch {blocks $shared} parameters]} {
-            set channel [open $failure w]
-            puts -nonewline $channel $parameters
-            close $channel
-            return -code error $parameters
-        }
-        set channel [open $result.part w]
-        puts -nonewline $channel $parameters
-        close $channel
-        file rename -force $result.part $result
-        return $parameters
-    }
     for {set look 0} {$look < $poll_count} {incr look} {
-        if {[file exists $result]} {
-            puts "characterisation read from $shared"
-            return [read_text $result]
+        if {[file exists [file join $shared $file]]} {
+            return
         }
         if {[file exists $failure]} {
-            return -code error "characterisation in $shared failed: [read_text $failure]"
+            return -code error "$kind in $shared failed: [read_text $failure]"
         }
         set claimant [string trim [read_text $claim]]
         if {[string is integer -strict $claimant] && ![file exists /proc/$claimant]
-                && ![file exists $result]} {
-            return -code error "characterisation in $shared: its process $claimant ended\
-                without parameters"
+                && ![file exists [file join $shared $file]]} {
+            return -code error "$kind in $shared: its process $claimant ended without a result"
         }
         after $poll_ms
     }
-    return -code error "characterisation in $shared left no parameters after $poll_count looks"
+    return -code error "$kind in $shared left no result after $poll_count looks"
+}
+
+proc characterise::characterisation_sources {} {
+    variable root
+    set sources [lsort [glob -directory [file join $root bench model] *.spice]]
+    lappend sources [file join $root bench quiescent.spice] \
+        [file join $root bench lib characterise.tcl] [file join $root bench lib measure.tcl] \
+        [file join $root model leotrack.va]
+    return $sources
+}
+
+proc characterise::shared_blocks {folder} {
+    lassign [shared_claim $folder characterisation [characterisation_sources]] shared claimed
+    set result [file join $shared parameters.tcl]
+    if {$claimed} {
+        puts "characterisation run here, in $shared"
+        if {[catch {blocks $shared} parameters]} {
+            write_text [file join $shared error.txt] $parameters
+            return -code error $parameters
+        }
+        write_text $result $parameters
+        return $parameters
+    }
+    shared_wait $shared parameters.tcl characterisation
+    puts "characterisation read from $shared"
+    return [read_text $result]
+}
+
+# A shared deck runs in the background. Its shell writes the exit status of ngspice
+# into the folder when it ends, so a waiting bench sees the run end even while the bench
+# that started it is still busy with other runs, and each bench checks the log itself.
+# The claim then holds the number of that shell.
+proc characterise::shared_deck_start {folder kind template} {
+    variable root
+    set sources [list $template [file join $root bench lib characterise.tcl]]
+    lassign [shared_claim $folder $kind $sources] shared claimed
+    if {!$claimed} {
+        return [list $shared {} $template $kind]
+    }
+    if {[catch {write_deck $template $shared} message]} {
+        write_text [file join $shared error.txt] $message
+        return -code error $message
+    }
+    set ::env(PDK) ihp-sg13g2
+    set command [list sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1; echo $? > status.part
+        mv status.part status} sh $shared]
+    set channel [open |$command r]
+    set claim [open [file join $shared claim] w]
+    puts $claim [pid $channel]
+    close $claim
+    puts "$kind run here, in $shared"
+    return [list $shared $channel $template $kind]
+}
+
+proc characterise::shared_deck_finish {job required} {
+    lassign $job shared channel template kind
+    if {$channel ne ""} {
+        catch {close $channel}
+    } else {
+        puts "$kind read from $shared"
+    }
+    shared_wait $shared status $kind
+    set status [string trim [read_text [file join $shared status]]]
+    return [check_log $template $shared [expr {$status ne "0"}] "exit status $status" $required]
 }
 
 # An AC table of wrdata, whose scale column is the frequency
