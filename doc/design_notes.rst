@@ -618,3 +618,34 @@ CI time with the loss split, the ratings times and the window floor
    The run of 2fa2126, with the hysteresis bench back on its 170 ohm sources, gave SIGNOFF PASS on both configurations in 37.0 minutes and 262.2 CPU-minutes, against 31.2 minutes and 221 CPU-minutes for 97aa04e before this work.
    The run of c2f7715 had the same benches and took 218.6 CPU-minutes, so the time varies by about a fifth between runs on this machine.
    The 30-minute aim is missed by 7.0 minutes and the 180 CPU-minute aim by 82. The model bench, the 120 hysteresis samples, the four switching runs and the agreement bench are still the largest users, and this work added no bench to CI.
+
+Planted fault's build lost the kit's bond-pad code
+   The clean-clone CI run of a7d2e4d failed at the planted fault sense_resistor_short: its build (``make layout`` on a patched copy) stopped in the kit's PCell library with "No such file or directory: '/tmp/bondpad_code_pre.py'".
+   The library writes its preprocessed bond-pad code under that one name in the temporary folder, imports it and deletes it, and the two planted faults that draw the layout (startup_pullup_gate and sense_resistor_short) build side by side, so one build can delete the file just before the other imports it.
+   Every KLayout run of the Makefile now has a temporary folder of its own (``TMPDIR``).
+   Four builds started at once in four clones passed with the new command, and so did twelve with the old one, so the race is rare and these runs do not show it.
+
+Transistor runs at trtol 1 beside XSPICE devices
+   The switching deck (the counter's d_cosim, its bridges and its clock) and the transistors on the 5 MHz envelope (the envelope's filesource) hold XSPICE A devices, and ngspice then lowers trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in their logs).
+   Both ran at the tight truncation tolerance that the configuration had dropped (timestep too small at an LX edge, above).
+   In the clean-clone CI run of 2fa2126 the transistors on the envelope took 67,722 time points and 916 s at tt for 9.6 us, where the tracking deck took 22,096 time points for 9 us (scratch run of that CI's netlists).
+   The switching deck of that CI at tt took 53,119 time points and 553 s, and 28,972 and 317 s with its counter taken out, which leaves no A device (scratch runs side by side).
+   ``set xtrtol=7`` in both decks keeps the default. The transistors on the envelope then took 36,809 time points and 340 s at tt (signoff sim, extracted core).
+   Against the CI run of 2fa2126 at tt, fsw_mhz moved from 1.9886 to 1.9893 MHz, ripple_ma from 41.259 to 41.244 mA, stress_v from 3.5780 to 3.5782 V, stress_vds_above_ns from 3.985 to 3.978 ns, vss_bounce_mv from 1.894 to 1.887 mV, envelope_error_transistors_pct from 0.7090 to 0.7103% and envelope_gap_pp from -0.1264 to -0.1251 pp, and the counter's count did not move.
+   The coil sweep and the crossed-corner runs recorded in ``doc/`` were made at trtol 1, before this change.
+
+Characterisation and tracking deck run twice a corner
+   The model and agreement benches characterised the same cells at every corner, 7 to 8 minutes of one thread each, and the agreement bench ran the tracking deck that the tracking bench runs (clean-clone CI run of 2fa2126), because benches share no results.
+   The first bench to ask now makes each of these runs in ``spec/shared/KIND/KEY`` and the others read it. KEY is a digest of the header, the netlists less their comment lines, the corner and the decks and scripts that make the run, so a bench never reads a run of another circuit or corner.
+   The tracking bench is now the tracking deck and its post script behind ``bench/tracking.tcl``, which links the deck's table into the bench's own folder.
+   ``tests/characterise.test`` covers a second reader, a changed netlist, another corner, a failed run, a claimant that ended without a result, a claim that never completes, a missing netlist, and a shared two-resistor deck that two benches read, that fails on an ngspice error and that fails on a missing figure.
+   At tt (signoff sim, extracted core) the model and agreement benches run together printed every figure of the CI run of 2fa2126 again except the two that xtrtol moved, and the tracking and agreement benches run together printed every figure of the CI run of f57afae again.
+
+CI time with xtrtol and the shared runs
+   The clean-clone CI run of f57afae (xtrtol and the shared characterisation) gave SIGNOFF PASS on both configurations in 32.6 minutes on 8 cores and 220.5 CPU-minutes (user and system time of the whole run), against 37.0 minutes and 262.2 CPU-minutes for 2fa2126.
+   The run of b52ecef, which also shares the tracking deck's run, gave SIGNOFF PASS on both configurations in 27.2 minutes and 181.1 CPU-minutes, with all six planted faults caught.
+   Summed over its runs (each from its deck's writing to its log's last line, so a run that waits for a core counts its wait), the models configuration took 302 minutes in the run of 2fa2126 and 188 in the run of b52ecef.
+   The switching decks fell from 37.3 to 23.0 of those minutes, the transistors on the 5 MHz envelope from 63.1 to about 25, the characterisation from 59.7 (two benches) to 22.3, and the tracking deck from 41.5 (two benches) to 17.2.
+   The largest users are now the 120 hysteresis samples (35.8 minutes, 17 s each, at the 5 ns step that the comparator's snap needs), the model bench, the four switching runs, the characterisation, the tracking deck and the loop bench.
+   The fault phase took 2.6 minutes, most of it the sense fault's characterisation and tracking run at tt.
+   The 30-minute aim is met. The 180 CPU-minute aim is met only within the run-to-run spread, about a fifth on this machine, so another run of the same commit may miss it.

@@ -274,7 +274,7 @@ Its magnitude is scaled to 0.4 + 0.8 |x| / max|x| volts, held at its mean for 2 
 Beside the characterisation the bench runs the whole modulator on transistors (extracted core) on the same 5 MHz envelope, for the hold and two periods, with ngspice's default truncation tolerance kept beside the envelope's file source (`set xtrtol=7`), and prints the transistors' error over both periods, the model's over the same span, and their gap.
 Every envelope error is time-weighted, because the solver crowds the transistor samples at the LX edges.
 The `agreement` bench takes the same characterisation, runs the model and the transistors on the tracking bench's conditions, and prints both efficiencies and their gap.
-The two benches characterise once a corner: the first to start runs the decks in `spec/characterisation/` beside both benches' folders, in a folder named by a digest of the run's header and netlists (less their comments), the corner and the characterising decks and scripts, and the other reads its parameters (`tests/characterise.test`).
+The two benches characterise once a corner, and the `tracking` bench (`bench/tracking.tcl`, the tracking deck and its post script) and the agreement bench run the tracking deck once a corner: the first bench to ask makes the run in `spec/shared/KIND/KEY` beside the benches' folders, where KEY is a digest of the run's header and netlists (less their comments), the corner and the decks and scripts that make the run, and the others read what it leaves there (`tests/characterise.test`).
 It also counts the transistors' rising LX edges from 5 to 9 us of the sine and divides them by the 4 us window, which is how the model's mean rate over the same window counts the cycles whose switching energy it draws.
 The project row `switching_rate_agreement` holds the difference to 0.3 MHz, because a rate error df costs df e_switch of supply power, and 0.3 MHz at the largest e_switch (0.785 nJ, fast) is about a tenth of the 3-point efficiency agreement.
 No parameter is adjusted to the envelope or efficiency figures.
