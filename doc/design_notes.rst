@@ -645,7 +645,7 @@ CI time with xtrtol and the shared runs
    The clean-clone CI run of f57afae (xtrtol and the shared characterisation) gave SIGNOFF PASS on both configurations in 32.6 minutes on 8 cores and 220.5 CPU-minutes (user and system time of the whole run), against 37.0 minutes and 262.2 CPU-minutes for 2fa2126.
    The run of b52ecef, which also shares the tracking deck's run, gave SIGNOFF PASS on both configurations in 27.2 minutes and 181.1 CPU-minutes, with all six planted faults caught.
    Summed over its runs (each from its deck's writing to its log's last line, so a run that waits for a core counts its wait), the models configuration took 302 minutes in the run of 2fa2126 and 188 in the run of b52ecef.
-   The switching decks fell from 37.3 to 23.0 of those minutes, the transistors on the 5 MHz envelope from 63.1 to about 25, the characterisation from 59.7 (two benches) to 22.3, and the tracking deck from 41.5 (two benches) to 17.2.
+   The switching decks fell from 36.5 to 23.0 of those minutes, the transistors on the 5 MHz envelope from 63.1 to 27.9, the characterisation from 57.7 (two benches) to 22.3, and the tracking deck from 40.6 (two benches) to 17.2.
    The largest users are now the 120 hysteresis samples (35.8 minutes, 17 s each, at the 5 ns step that the comparator's snap needs), the model bench, the four switching runs, the characterisation, the tracking deck and the loop bench.
    The fault phase took 2.6 minutes, most of it the sense fault's characterisation and tracking run at tt.
    The 30-minute aim is met. The 180 CPU-minute aim is met only within the run-to-run spread, about a fifth on this machine, so another run of the same commit may miss it.
