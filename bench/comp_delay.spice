@@ -78,83 +78,105 @@ end
 * slope approaches a threshold at 0.1 mV/ns and crosses it at its own slope from
 * 3 mV before to 3 mV after, the lower threshold first, which keeps the LX-low
 * time short and the inductor current positive at the rising LX edge, as in the
-* loop.
+* loop. The schedule's vectors live in the const plot, where both passes below see them.
+setplot const
 let vtop = $vup + 3m
 let vbot = $vdn - 3m
-let t = vector(23)
-let v = vector(23)
-let t[0] = 0
-let v[0] = vbot
-let t[1] = 6u
-let v[1] = vbot
-let v[2] = $vup - 0.3m
-let t[2] = t[1] + (v[2] - v[1]) / 2e3
-let v[3] = $vup + 0.3m
-let t[3] = t[2] + 6u
-let v[4] = vtop
-let t[4] = t[3] + 1.35u
-let v[5] = vtop
-let t[5] = t[4] + 0.5u
-let v[6] = $vdn + 0.3m
-let t[6] = t[5] + (v[5] - v[6]) / 2e3
-let v[7] = $vdn - 0.3m
-let t[7] = t[6] + 6u
-let v[8] = vbot
-let t[8] = t[7] + 1.35u
-let v[9] = vbot
-let t[9] = t[8] + 0.5u
-let v[10] = vtop
-let t[10] = t[9] + (vtop - vbot) / 2e3
-let v[11] = vtop
-let t[11] = t[10] + 1u
-let v[12] = vtop
-let t[12] = t[11] + 700n
+let ts = vector(23)
+let vs = vector(23)
+let ts[0] = 0
+let vs[0] = vbot
+let ts[1] = 6u
+let vs[1] = vbot
+let vs[2] = $vup - 0.3m
+let ts[2] = ts[1] + (vs[2] - vs[1]) / 2e3
+let vs[3] = $vup + 0.3m
+let ts[3] = ts[2] + 6u
+let vs[4] = vtop
+let ts[4] = ts[3] + 1.35u
+let vs[5] = vtop
+let ts[5] = ts[4] + 0.5u
+let vs[6] = $vdn + 0.3m
+let ts[6] = ts[5] + (vs[5] - vs[6]) / 2e3
+let vs[7] = $vdn - 0.3m
+let ts[7] = ts[6] + 6u
+let vs[8] = vbot
+let ts[8] = ts[7] + 1.35u
+let vs[9] = vbot
+let ts[9] = ts[8] + 0.5u
+let vs[10] = vtop
+let ts[10] = ts[9] + (vtop - vbot) / 2e3
+let vs[11] = vtop
+let ts[11] = ts[10] + 1u
+let vs[12] = vtop
+let ts[12] = ts[11] + 700n
 let index = 13
 let rate = 5e4
 while index < 23
-  let v[index] = $vdn + 3m
-  let t[index] = t[index - 1] + (v[index - 1] - v[index]) / 1e5
-  let v[index + 1] = $vdn - 3m
-  let t[index + 1] = t[index] + 6m / rate
-  let v[index + 2] = $vup - 3m
-  let t[index + 2] = t[index + 1] + (v[index + 2] - v[index + 1]) / 1e5
-  let v[index + 3] = $vup + 3m
-  let t[index + 3] = t[index + 2] + 6m / rate
-  let v[index + 4] = vtop
-  let t[index + 4] = t[index + 3] + 300n
+  let vs[index] = $vdn + 3m
+  let ts[index] = ts[index - 1] + (vs[index - 1] - vs[index]) / 1e5
+  let vs[index + 1] = $vdn - 3m
+  let ts[index + 1] = ts[index] + 6m / rate
+  let vs[index + 2] = $vup - 3m
+  let ts[index + 2] = ts[index + 1] + (vs[index + 2] - vs[index + 1]) / 1e5
+  let vs[index + 3] = $vup + 3m
+  let ts[index + 3] = ts[index + 2] + 6m / rate
+  let vs[index + 4] = vtop
+  let ts[index + 4] = ts[index + 3] + 300n
   let index = index + 5
   let rate = 1.86e4
 end
-let wave = vector(46)
+* STATIC PASS
+* The schedule up to ts[9] runs as a transient of its own with BUCK_EN low, at the
+* 5 ns step of the coarse pass, since the power stage stays off in it.
+let wave = vector(20)
 let index = 0
-while index < 23
-  let wave[2 * index] = t[index]
-  let wave[2 * index + 1] = v[index]
+while index < 10
+  let wave[2 * index] = ts[index]
+  let wave[2 * index + 1] = vs[index]
   let index = index + 1
 end
 alter @Vin[pwl] = wave
-let enable = vector(6)
-let enable[0] = 0
-let enable[1] = 0
-let enable[2] = t[11]
-let enable[3] = 0
-let enable[4] = t[11] + 2n
-let enable[5] = vhigh
-alter @Ven[pwl] = enable
-let t_up_start = t[1]
-let t_dn_start = t[5]
-let t_fine_end = t[9]
-let t_fall1 = t[12]
-let t_turn1 = t[14] + 300n
-let t_rise1 = t[14]
-let t_end1 = t[17]
-let t_fall2 = t[17]
-let t_turn2 = t[19] + 300n
-let t_rise2 = t[19]
-let t_stop = t[22]
+let t_up_start = ts[1]
+let t_dn_start = ts[5]
+let t_fine_end = ts[9]
+let t_static_stop = ts[9] + 100n
 set t_up_start = "$&t_up_start"
 set t_dn_start = "$&t_dn_start"
 set t_fine_end = "$&t_fine_end"
+set t_static_stop = "$&t_static_stop"
+
+* DELAY PASS
+* A second transient from the supply ramp holds the input at the bottom for 3 us,
+* takes it to the top at 10 mV/us, and then runs the schedule from ts[10] on, shifted
+* by `shift`, at a 1 ns step.
+let shift = 3u + (vtop - vbot) / 1e4 - ts[10]
+let wave_b = vector(30)
+let wave_b[0] = 0
+let wave_b[1] = vbot
+let wave_b[2] = 3u
+let wave_b[3] = vbot
+let index = 10
+while index < 23
+  let wave_b[2 * (index - 8)] = ts[index] + shift
+  let wave_b[2 * (index - 8) + 1] = vs[index]
+  let index = index + 1
+end
+let enable = vector(6)
+let enable[0] = 0
+let enable[1] = 0
+let enable[2] = ts[11] + shift
+let enable[3] = 0
+let enable[4] = ts[11] + shift + 2n
+let enable[5] = vhigh
+let t_fall1 = ts[12] + shift
+let t_turn1 = ts[14] + shift + 300n
+let t_rise1 = ts[14] + shift
+let t_end1 = ts[17] + shift
+let t_fall2 = ts[17] + shift
+let t_turn2 = ts[19] + shift + 300n
+let t_rise2 = ts[19] + shift
+let t_stop = ts[22] + shift
 set t_fall1 = "$&t_fall1"
 set t_turn1 = "$&t_turn1"
 set t_rise1 = "$&t_rise1"
@@ -164,9 +186,8 @@ set t_turn2 = "$&t_turn2"
 set t_rise2 = "$&t_rise2"
 set t_stop = "$&t_stop"
 
-tran 0.2n $t_stop 0 1n
+tran 20n $t_static_stop 0 5n
 let vdiff = v(sp) - v(sn)
-let il_ma = i(L1) * 1e3
 
 * STATIC THRESHOLDS
 set vup = 1
@@ -180,6 +201,13 @@ if sw_start < $half and sw_peak > $half and sw_end < $half
   set vup = "$&vup"
   set vdn = "$&vdn"
 end
+
+* Pass B's input and BUCK_EN
+alter @Vin[pwl] = wave_b
+alter @Ven[pwl] = enable
+tran 0.2n $t_stop 0 1n
+let vdiff = v(sp) - v(sn)
+let il_ma = i(L1) * 1e3
 
 * DELAYS
 * An edge counts from its threshold crossing to 300 ns after the input turns
