@@ -648,4 +648,6 @@ CI time with xtrtol and the shared runs
    The switching decks fell from 36.5 to 23.0 of those minutes, the transistors on the 5 MHz envelope from 63.1 to 27.9, the characterisation from 57.7 (two benches) to 22.3, and the tracking deck from 40.6 (two benches) to 17.2.
    The largest users are now the 120 hysteresis samples (35.8 minutes, 17 s each, at the 5 ns step that the comparator's snap needs), the model bench, the four switching runs, the characterisation, the tracking deck and the loop bench.
    The fault phase took 2.6 minutes, most of it the sense fault's characterisation and tracking run at tt.
-   The 30-minute aim is met. The 180 CPU-minute aim is met only within the run-to-run spread, about a fifth on this machine, so another run of the same commit may miss it.
+   The comp_delay deck ran its static thresholds (0.1 mV/us with BUCK_EN low) and its delay ramps in one transient of about 50 us at a 1 ns step, 3.7 to 4.5 minutes a corner in the run of b52ecef.
+   The static pass now runs as a transient of its own at the coarse pass's 5 ns step, and the delay ramps in a second transient from a 3 us hold and a 10 mV/us rise to the top, at 1 ns, about 1.5 minutes a corner with three runs side by side.
+   Against the run of b52ecef (signoff sim, extracted comparator and bias, schematic power stage), the delays moved by at most 0.09 ns (delay_slow_fall_ns at fast, 27.96 to 27.87 ns), the rows' figures delay_fast_ns and delay_slow_ns by at most 0.031 ns, the static window by at most 1.3 uV and il_at_rise_min_ma by at most 4 uA at the four corners.
