@@ -654,3 +654,4 @@ CI time with xtrtol and the shared runs
    The clean-clone CI run of fed67d8, with the comp_delay deck in two passes, gave SIGNOFF PASS on both configurations in 21.4 minutes on 8 cores and 149.2 CPU-minutes, with all six planted faults caught. Its runs sum to 157 minutes, the comp_delay decks to 6.0 of them.
    Both aims, 30 minutes and 180 CPU-minutes, are met in that run, the second by 31 minutes, more than the run-to-run spread of about a fifth.
    The largest users are now the 120 hysteresis samples (27.3 minutes of the runs' sum), the model bench (26.3), the characterisation (22.8), the four switching runs (20.1), the loop bench (17.5) and the tracking deck (15.5).
+   A second clean-clone CI run, of 28c239d (which adds only the datasheet, the README and these notes to fed67d8), gave SIGNOFF PASS on both configurations with all six planted faults caught in 26.4 minutes and 171.2 CPU-minutes, so both aims held in the slower of the two runs as well.
