@@ -69,7 +69,7 @@ Areadout [count7 count6 count5 count4 count3 count2 count1 count0 done in_range]
 .control
 set num_threads=1
 * An A device (the counter's co-simulation) makes ngspice lower trtol from 7 to 1 for the whole
-* circuit. xtrtol keeps the truncation-error control of the other transistor benches.
+* circuit. xtrtol keeps the default that the configuration's other benches run with.
 set xtrtol=7
 shell iverilog -g2012 -o edge_counter_cosim.vvp $ROOT/bench/edge_counter_cosim.sv $ROOT/rtl/edge_counter.sv
 run

@@ -641,6 +641,10 @@ Characterisation and tracking deck run twice a corner
    ``tests/characterise.test`` covers a second reader, a changed netlist, another corner, a failed run, a claimant that ended without a result, a claim that never completes, a missing netlist, and a shared two-resistor deck that two benches read, that fails on an ngspice error and that fails on a missing figure.
    At tt (signoff sim, extracted core) the model and agreement benches run together printed every figure of the CI run of 2fa2126 again except the two that xtrtol moved, and the tracking and agreement benches run together printed every figure of the CI run of f57afae again.
 
+Delay bench's schedule lost after its first pass
+   The first cut of comp_delay in two passes built the delay pass's input from the schedule vectors after the static pass had run, and ngspice stopped with "TSTOP is invalid": a vector made with ``let`` belongs to the plot that is current, and the static pass's transient had made a new one, so the schedule was gone (signoff sim at tt, fast and slow).
+   The schedule is now built in the const plot before either pass, where both see it. Its vectors are named ``ts`` and ``vs``, because a vector named ``v`` there would stand beside the ``v()`` of every node voltage in the measures.
+
 CI time with xtrtol and the shared runs
    The clean-clone CI run of f57afae (xtrtol and the shared characterisation) gave SIGNOFF PASS on both configurations in 32.6 minutes on 8 cores and 220.5 CPU-minutes (user and system time of the whole run), against 37.0 minutes and 262.2 CPU-minutes for 2fa2126.
    The run of b52ecef, which also shares the tracking deck's run, gave SIGNOFF PASS on both configurations in 27.2 minutes and 181.1 CPU-minutes, with all six planted faults caught.

@@ -843,7 +843,8 @@ proc characterise::blocks {folder} {
 # others read what it leaves there, so a sign-off run makes each once a corner. KEY is a
 # digest of the run's header and netlists, less their comment lines, of the corner's
 # settings and of the files that make the run, so no bench reads a run of another circuit
-# or corner. A folder is claimed by creating its claim file, which only one process can
+# or corner. signoff empties its run folder at every invocation, so no shared run outlives
+# the sign-off run that made it. A folder is claimed by creating its claim file, which only one process can
 # do. The claim holds the number of the process that makes the run, and a waiting bench
 # stops with an error when that process has ended without a result, or after poll_count
 # looks.

@@ -44,7 +44,7 @@ Xcount sw_buf sw_lv vddlv_c vss_c sg13g2_buf_1
 .control
 set num_threads=1
 * An A device (the envelope's file source) makes ngspice lower trtol from 7 to 1 for the whole
-* circuit. xtrtol keeps the truncation-error control of the other transistor benches.
+* circuit. xtrtol keeps the default that the configuration's other benches run with.
 set xtrtol=7
 save v(vout) v(vref_src)
 tran @STEP@ @STOP@ 0 @STEP@

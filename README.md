@@ -219,7 +219,7 @@ The flow builds in `build/flow` and took 3 to 4 minutes on this machine.
 
 In the switching bench, SW_LV drives an sg13g2_buf_1 as before, and the buffer's output is sliced at VDD_LV / 2 into ngspice's d_cosim, which runs the RTL in Icarus with WIN = 250 on a 50 MHz digital clock.
 The bench compiles the RTL into its run folder before the transient, so no compiled model is kept in the repository.
-Its XSPICE devices would make ngspice lower the truncation tolerance from 7 to 1 for the whole circuit, so the deck keeps the default with `set xtrtol=7`, as every other transistor bench runs (design notes, CI time).
+Its XSPICE devices would make ngspice lower the truncation tolerance from 7 to 1 for the whole circuit, so the deck keeps the default with `set xtrtol=7`, as every other bench of the whole-modulator configuration runs (design notes, CI time).
 Reset is released at 2.51 us and the window closes at 7.51 us, inside the switching window.
 The post script rebuilds the window from the rise of DONE and counts the rising LX edges between its first clock edge and the clock edge two periods before its last, which is where the synchroniser places the counted edges.
 
