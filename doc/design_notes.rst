@@ -656,6 +656,8 @@ CI time with xtrtol and the shared runs
    The static pass now runs as a transient of its own at the coarse pass's 5 ns step, and the delay ramps in a second transient from a 3 us hold and a 10 mV/us rise to the top, at 1 ns, about 1.5 minutes a corner with three runs side by side.
    Against the run of b52ecef (signoff sim, extracted comparator and bias, schematic power stage), the delays moved by at most 0.09 ns (delay_slow_fall_ns at fast, 27.96 to 27.87 ns), the rows' figures delay_fast_ns and delay_slow_ns by at most 0.031 ns, the static window by at most 1.3 uV and il_at_rise_min_ma by at most 4 uA at the four corners.
    The clean-clone CI run of fed67d8, with the comp_delay deck in two passes, gave SIGNOFF PASS on both configurations in 21.4 minutes on 8 cores and 149.2 CPU-minutes, with all six planted faults caught. Its runs sum to 157 minutes, the comp_delay decks to 6.0 of them.
-   Both aims, 30 minutes and 180 CPU-minutes, are met in that run, the second by 31 minutes, more than the run-to-run spread of about a fifth.
+   Both aims, 30 minutes and 180 CPU-minutes, are met in that run, the second by 31 minutes.
    The largest users are now the 120 hysteresis samples (27.3 minutes of the runs' sum), the model bench (26.3), the characterisation (22.8), the four switching runs (20.1), the loop bench (17.5) and the tracking deck (15.5).
-   A second clean-clone CI run, of 28c239d (which adds only the datasheet, the README and these notes to fed67d8), gave SIGNOFF PASS on both configurations with all six planted faults caught in 26.4 minutes and 171.2 CPU-minutes, so both aims held in the slower of the two runs as well.
+   A second clean-clone CI run, of 28c239d (which adds only the datasheet, the README and these notes to fed67d8), gave SIGNOFF PASS on both configurations with all six planted faults caught in 26.4 minutes and 171.2 CPU-minutes.
+   A third, of 7f20ced (comments and these notes only), gave SIGNOFF PASS with all six faults caught in 28.3 minutes and 188.1 CPU-minutes.
+   The same benches thus took 149 to 188 CPU-minutes in three runs on an otherwise idle machine, so the 30-minute aim holds in all three and the 180 CPU-minute aim in two of them; it is not met with margin. The hysteresis samples, the model bench and the characterisation are where the next cut would have to come from.
