@@ -72,8 +72,9 @@ XMBDNO GP BOOST_P VDD VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd
 
 * COMPENSATION
 * Cascoded Miller capacitors feed the cascode sources, so L_eff goes with the gate node's own
-* capacitance and not with Cc. Every capacitor on GP or GN adds to L_eff, so the gate nodes carry
-* only a 0.5 pF Miller part on GN, which damps the nMOS inner loop at 50 mA sinking.
+* capacitance and not with Cc. Every capacitor from GP or GN to a rail or to VOUT adds to L_eff,
+* so the gate nodes carry only a 0.5 pF Miller part on GN, which damps the nMOS inner loop at
+* 50 mA sinking, and XCAB between the two gates.
 * MIM parts are at most 6 pF each, below the PCell's 8 pF.
 * A 5 V/us output edge draws 75 uA through XCCASP against a branch current of about 60 uA at
 * slow_cold. Any larger and the first stage slews on the rising envelope (18 pF doubled the
@@ -84,6 +85,14 @@ XCCASP3 MIRROR_R VOUT cap_cmim w=57.7u l=57.7u
 XCCASN1 FOLD_R VOUT cap_cmim w=50u l=50u   ; 7.5 pF in two
 XCCASN2 FOLD_R VOUT cap_cmim w=50u l=50u
 XCMILN GN VOUT cap_cmim w=18.3u l=18.3u   ; 0.5 pF
+* While one output device carries the load, the other's gate is held only by the floating
+* transistor still conducting: at 8 mA sourced, slow_cold, XMABN's 0.46 mS with an estimated 1.7 pF
+* on GN makes a pole near 43 MHz in the half of the first stage's signal that reaches GP
+* through it, and the gain margin fell to 9.1 dB. XCAB carries that half past XMABN above
+* about 25 MHz, and the least gain margin over the loop bench's points is 12.3 dB at slow_cold.
+* The gates move together at the loop's operating points, so L_eff does not grow.
+XCAB GP CAB_M cap_cmim w=44.7u l=44.7u   ; 3 pF, where 2 pF left 11.6 dB at slow_cold
+XRCAB CAB_M GN VSS rppd w=2u l=1.5u b=0   ; 230 ohm, zero near 230 MHz; with the capacitor alone the loop bench's start from zero failed at fast
 
 * FEEDBACK DIVIDER
 XRTOP VOUT FB VSS rppd w=2u l=153.8u b=0   ; 20 kohm, 40 uA at 1.6 V

@@ -214,6 +214,11 @@ The first transistor cut was read as a designer reads it at a review (every netl
      - minor
      - Third attempt recorded in the design notes: 800 uA tail, the GP Miller part moved to a 0.5 pF part on GN, 1.5 times the idle current. L_eff is 36 to 73 nH, at a cost of 1.2 mA of quiescent current and about 2 points of efficiency at tt.
      - ``loop`` prints ``leff_nh``; project row ``output_inductance`` at every corner.
+   * - m14
+     - Gain margin 9.12 dB at 6 mA sourced (slow_cold), unseen between the loop's idle and 50 mA points.
+     - minor
+     - 3 pF with 230 ohm across the class-AB control (design notes).
+     - Fifteen handover points in ``loop``; locked row ``gain_margin``.
 
 Review of the model landing
 ---------------------------

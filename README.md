@@ -62,7 +62,7 @@ The sense gain of the drawn replica lies within 0.947 to 1.197 of the nominal co
 The thinnest margins are the power bench's switch stress at slow_cold_high (3.984 V against 4.0, make crossed) and at fast (3.968 V), the tracking bench's at fast (3.955 V), the threshold-to-LX delay at slow (38.2 ns against 40) and the rising slope at slow_cold (26.8 V/us against 25).
 The averaged model reads the efficiency within 0.12 to 0.86 points of the transistors (66.68% against 66.85% at tt).
 The tracking bench splits the loss on the sine at every corner. At tt 28.45 mW is lost, and the output pair's share of the ripple and the coil's lag is 7.16 mW of it, against 10.52 mW before RS rose (design notes, loss budget).
-The class-AB idle current runs from 1.31 mA (slow_cold, 0.8 V out) to 2.70 mA (fast, 2.4 V out), from the loop bench's operating points in the CI run of 654224f. The output pair and its class-AB control have not changed since.
+The class-AB idle current runs from 1.31 mA (slow_cold, 0.8 V out) to 2.70 mA (fast, 2.4 V out), from the loop bench's operating points in the CI run of 654224f. The output pair and its class-AB control have not changed at DC since: the capacitor added across the control carries no DC current.
 At 1 MHz the load swing (32 mA) is smaller than the ripple band at most corners, so the buck switches about once per envelope period and the linear stage carries the AC part of the load.
 During power-up VOUT rises above its 1.6 V target by 12 to 90 mV at the four locked corners (tracking and switching benches of this run), by 11 to 114 mV at the five crossed corners (largest at slow_fast_passives, `make crossed`) and by 37 and 44 mV with 6.8 and 15 uH at tt (`make coils`).
 A 25 ohm load gave 0.40 V before the slew booster, and that run was not repeated.
@@ -127,7 +127,7 @@ Each block is a hand-written SPICE subcircuit in `circuits/`, and `circuits/leot
 | Block | Function | Ports |
 |---|---|---|
 | test_mux | Transmission-gate 2:1 mux on the reference. TEST_EN high selects VREF_DC | VREF_IN, VREF_DC, TEST_EN, VREF, VDD, VSS |
-| lin_amp | Folded-cascode first stage with a pMOS input pair, floating class-AB control, common-source output pair, cascoded Miller compensation, a slew booster that conducts only beyond about 30 mV of input error, and an rppd divider for a gain of 2 | VREF, VOUT, GP, GN, IB_AMP, VDD, VSS |
+| lin_amp | Folded-cascode first stage with a pMOS input pair, floating class-AB control with 3 pF across it for the handover, common-source output pair, cascoded Miller compensation, a slew booster that conducts only beyond about 30 mV of input error, and an rppd divider for a gain of 2 | VREF, VOUT, GP, GN, IB_AMP, VDD, VSS |
 | replica_sense | One finger of each output device (1:500). The pMOS copy feeds RSP, the nMOS copy feeds RSN through a pMOS mirror. Both rppd resistors go to ground | GP, GN, SP, SN, VDD, VSS |
 | hyst_comp | pMOS input pair in weak inversion folded into an nMOS cascode sink, window set by a steered current, three-stage buffer whose last stage runs from VDD_LV | SP, SN, IB_COMP, SW, SW_LV, VDD, VDD_LV, VSS |
 | power_stage | pMOS and nMOS switches with tapered drivers and break-before-make gating, the incoming switch turned on as soon as LX has swung, Schottky clamps on LX and damped decoupling, all on PVDD and PGND. BUCK_EN low holds both switches off and closes a 2 kohm damping switch from LX to VOUT | SW, BUCK_EN, LX, VOUT, PVDD, PGND |
