@@ -161,7 +161,7 @@ Gain margin at the class-AB handover
    Second attempt, kept: 230 ohm of rppd in series with the 3 pF, its zero near 230 MHz. The start then passes with 130, 230 and 550 ohm.
    The loop bench now gives 12.26 dB at slow_cold, 12.71 dB at fast, 14.74 dB at tt and 16.38 dB at slow, and a phase margin of at least 51.3 degrees (signoff sim, loop bench, 26 points).
    L_eff moved from 48.02 to 47.94 nH at tt and from 55.70 to 55.54 nH at slow_cold.
-   At the five crossed corners the loop gives at least 13.17 dB and 47.8 degrees (corners/crossed.toml, loop bench).
+   At the five crossed corners the loop gives at least 13.17 dB and 47.8 degrees (make crossed, rerun on this netlist with make coils; doc/crossed_corners.rst and doc/coil_sweep.rst).
    The rows around it moved little at the four corners (signoff sim, schematic lin_amp, against the CI run of fed67d8 and, for the booster, signoff sim of 713315d): the rising slope at slow_cold from 26.8 to 26.7 V/us, the booster's worst overshoot from 14.43 to 15.26% (fast, fall, coil at 0), the tracking error at tt from 3.07 to 3.16 mV, while the efficiency at tt stayed at 66.85%.
    The listed misses did not worsen: with the pull injected (make injection) the idle and +-50 mA points give 9.1 to 10.3 dB against 6.1 to 7.4 dB before, and the handover points 7.4 to 9.4 dB against 4.8 to 6.4 dB without the capacitor; the hot efficiency at hot_high is 57.23% against 57.24% (corners/crossed.toml, tracking bench).
    With 26 points the loop bench took 155 to 172 s a corner, four corners side by side.
@@ -679,3 +679,8 @@ CI time with xtrtol and the shared runs
    A second clean-clone CI run, of 28c239d (which adds only the datasheet, the README and these notes to fed67d8), gave SIGNOFF PASS on both configurations with all six planted faults caught in 26.4 minutes and 171.2 CPU-minutes.
    A third, of 7f20ced (comments and these notes only), gave SIGNOFF PASS with all six faults caught in 28.3 minutes and 188.1 CPU-minutes.
    The same benches thus took 149 to 188 CPU-minutes in three runs on an otherwise idle machine, so the 30-minute aim holds in all three and the 180 CPU-minute aim in two of them; it is not met with margin. The hysteresis samples, the model bench and the characterisation are where the next cut would have to come from.
+
+CI time with the loop's handover points
+   The clean-clone CI run of 817d5c3, with the loop bench at 26 points, gave SIGNOFF PASS on both configurations with all six planted faults caught in 10.5 minutes on 8 cores and 72.1 CPU-minutes.
+   It ran on a faster machine than the runs above (the 120 hysteresis samples summed to 12.3 minutes against 27.3), so its times do not compare with theirs.
+   Its runs sum to 73 minutes. The loop bench took 13.4 of them (195 to 207 s a corner), against 17.5 of 157 in the run of fed67d8, and it is now the longest deck beside the hysteresis samples (12.3) and the model bench (12.0); the shared characterisation and tracking runs took 15.1.
