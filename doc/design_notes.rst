@@ -163,6 +163,7 @@ Gain margin at the class-AB handover
    L_eff moved from 48.02 to 47.94 nH at tt and from 55.70 to 55.54 nH at slow_cold.
    At the five crossed corners the loop gives at least 13.17 dB and 47.8 degrees (make crossed, rerun on this netlist with make coils; doc/crossed_corners.rst and doc/coil_sweep.rst).
    The rows around it moved little at the four corners (signoff sim, schematic lin_amp, against the CI run of fed67d8 and, for the booster, signoff sim of 713315d): the rising slope at slow_cold from 26.8 to 26.7 V/us, the booster's worst overshoot from 14.43 to 15.26% (fast, fall, coil at 0), the tracking error at tt from 3.07 to 3.16 mV, while the efficiency at tt stayed at 66.85%.
+   The offset samples moved (worst at fast from -2.23 to -2.52 mV) because the two new parts take mismatch draws and shift the seeded draws of the devices after them: with both parts shorted at their own terminals the offset bench at fast gave the same -2.52 mV.
    The listed misses did not worsen: with the pull injected (make injection) the idle and +-50 mA points give 9.1 to 10.3 dB against 6.1 to 7.4 dB before, and the handover points 7.4 to 9.4 dB against 4.8 to 6.4 dB without the capacitor; the hot efficiency at hot_high is 57.23% against 57.24% (corners/crossed.toml, tracking bench).
    With 26 points the loop bench took 155 to 172 s a corner, four corners side by side.
 
