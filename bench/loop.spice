@@ -84,9 +84,9 @@ optran 0 0 0 10n 4u 0
 * POINTS
 * Reference, load current i_lin sourced by lin_amp, PA present, buck on
 * The first eleven points take idle and +-50 mA. The fifteen after them take the handover,
-* 4 to 16 mA sourced at each reference, where the nMOS output falls to its least current
-* and the gain margin is least: a sweep of -30 to +30 mA at every corner found it between
-* +4 and +16 mA, and 15 dB or more while sinking.
+* 4 to 16 mA sourced at each reference, where the nMOS output has fallen to about 0.1 mA
+* while the pMOS still carries little, and the gain margin is least: a sweep of -30 to +30 mA
+* at every corner found it between +4 and +16 mA, and 15 dB or more while sinking.
 compose ref_list values 0.4 0.4 0.4 0.8 0.8 0.8 1.2 1.2 1.2 0.8 0.8 0.4 0.4 0.4 0.4 0.4 0.8 0.8 0.8 0.8 0.8 1.2 1.2 1.2 1.2 1.2
 compose ilin_list values 0 0.05 (-0.05) 0 0.05 (-0.05) 0 0.05 (-0.05) 0 0 0.004 0.006 0.008 0.012 0.016 0.004 0.006 0.008 0.012 0.016 0.004 0.006 0.008 0.012 0.016
 compose pa_list values 1 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1

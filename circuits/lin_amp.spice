@@ -78,7 +78,8 @@ XMBDNO GP BOOST_P VDD VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd
 * MIM parts are at most 6 pF each, below the PCell's 8 pF.
 * A 5 V/us output edge draws 75 uA through XCCASP against a branch current of about 60 uA at
 * slow_cold. Any larger and the first stage slews on the rising envelope (18 pF doubled the
-* tracking error at slow_cold), any smaller and the gain margin while sourcing falls to 11 dB.
+* tracking error at slow_cold), any smaller and the gain margin while sourcing fell to 11 dB
+* (the loop bench's earlier points, before XCAB).
 XCCASP1 MIRROR_R VOUT cap_cmim w=57.7u l=57.7u   ; 15 pF in three, holds the crossover with the larger gm1
 XCCASP2 MIRROR_R VOUT cap_cmim w=57.7u l=57.7u
 XCCASP3 MIRROR_R VOUT cap_cmim w=57.7u l=57.7u
@@ -91,7 +92,7 @@ XCMILN GN VOUT cap_cmim w=18.3u l=18.3u   ; 0.5 pF
 * through it, and the gain margin fell to 9.1 dB. XCAB carries that half past XMABN above
 * about 25 MHz, and the least gain margin over the loop bench's points is 12.3 dB at slow_cold.
 * The gates move together at the loop's operating points, so L_eff does not grow.
-XCAB GP CAB_M cap_cmim w=44.7u l=44.7u   ; 3 pF, where 2 pF left 11.6 dB at slow_cold
+XCAB GP CAB_M cap_cmim w=44.7u l=44.7u   ; 3 pF, where 2 pF alone left 11.6 dB at slow_cold
 XRCAB CAB_M GN VSS rppd w=2u l=1.5u b=0   ; 230 ohm, zero near 230 MHz; with the capacitor alone the loop bench's start from zero failed at fast
 
 * FEEDBACK DIVIDER

@@ -156,15 +156,15 @@ Gain margin at the class-AB handover
    XMABN's 0.46 mS with an estimated 1.7 pF on GN puts a pole near 43 MHz in the half of the first stage's signal that reaches GP through it (slow_cold, +8 mA), and the loop phase fell from -146 to -273 degrees between 30 and 100 MHz.
    First attempt: a capacitor from GP to GN, to carry that half past XMABN.
    On the handover points 2 pF gave 11.55 dB at slow_cold and 11.97 dB at fast, and 3 pF gave 12.34 and 12.78 dB, with the phase margin within 0.3 degrees of its earlier value (scratch copies of the loop bench).
-   With 3 pF the loop bench itself failed at fast: at the unloaded point (PA and buck off) the operating-point transient stopped at its first step ("timestep too small", at the power stage's gate node), at every size from 2 to 4 pF, and also with optran's supplies ramped over 1 us.
+   With 3 pF the loop bench itself failed at fast (and scratch copies of its unloaded point): at the unloaded point (PA and buck off) the operating-point transient stopped at its first step ("timestep too small", at the power stage's gate node), at every size from 2 to 4 pF, and also with optran's supplies ramped over 1 us.
    A transient from ngspice's own operating point at that point stayed flat, so the stage is stable there and the failure is the start from zero.
    Second attempt, kept: 230 ohm of rppd in series with the 3 pF, its zero near 230 MHz. The start then passes with 130, 230 and 550 ohm.
    The loop bench now gives 12.26 dB at slow_cold, 12.71 dB at fast, 14.74 dB at tt and 16.38 dB at slow, and a phase margin of at least 51.3 degrees (signoff sim, loop bench, 26 points).
    L_eff moved from 48.02 to 47.94 nH at tt and from 55.70 to 55.54 nH at slow_cold.
-   At the five crossed corners the loop gives at least 13.17 dB and 47.8 degrees (make crossed, rerun on this netlist with make coils; doc/crossed_corners.rst and doc/coil_sweep.rst).
+   At the five crossed corners the loop gives at least 13.17 dB and 47.8 degrees (make crossed, rerun on this netlist beside make coils; doc/crossed_corners.rst).
    The rows around it moved little at the four corners (signoff sim, schematic lin_amp, against the CI run of fed67d8 and, for the booster, signoff sim of 713315d): the rising slope at slow_cold from 26.8 to 26.7 V/us, the booster's worst overshoot from 14.43 to 15.26% (fast, fall, coil at 0), the tracking error at tt from 3.07 to 3.16 mV, while the efficiency at tt stayed at 66.85%.
    The offset samples moved (worst at fast from -2.23 to -2.52 mV) because the two new parts take mismatch draws and shift the seeded draws of the devices after them: with both parts shorted at their own terminals the offset bench at fast gave the same -2.52 mV.
-   The listed misses did not worsen: with the pull injected (make injection) the idle and +-50 mA points give 9.1 to 10.3 dB against 6.1 to 7.4 dB before, and the handover points 7.4 to 9.4 dB against 4.8 to 6.4 dB without the capacitor; the hot efficiency at hot_high is 57.23% against 57.24% (corners/crossed.toml, tracking bench).
+   The listed misses did not worsen: with the pull injected (make injection) the idle and +-50 mA points give 9.1 to 10.3 dB against 6.1 to 7.4 dB before, and the handover points 7.4 to 9.4 dB against 4.8 to 6.4 dB without the capacitor. The phase margin with the pull fell from at least 48.8 to at least 46.8 degrees at the idle and +-50 mA points, a drop of 4%, and is 41.4 to 47.1 degrees at the handover points against 39.9 to 45.3 without the capacitor; the hot efficiency at hot_high is 57.23% against 57.24% (corners/crossed.toml, tracking bench).
    With 26 points the loop bench took 155 to 172 s a corner, four corners side by side.
 
 Power stage
